@@ -2,30 +2,32 @@ flipped-voltage follower loop gain at y, direct mode
 .param iph=8n vcol=1.5
 .include $ROOT/benches/fixture_core.spice
 
-* middlebrook's double injection at y: one copy takes a voltage, the other a current.
+* middlebrook's double injection at y, voltage then current, on one copy.
 * an inductor break here would hand the mirror's gate load to the ideal source.
-xvoltage y_fvf_v y_mirror_v out_v out_v core
-vinject_v y_mirror_v y_fvf_v dc 0 ac 1
-xcurrent y_fvf_i y_mirror_i out_i out_i core
-vinject_i y_mirror_i y_fvf_i dc 0 ac 0
-iinject_i 0 y_fvf_i dc 0 ac 1
+xcore y_fvf y_mirror out out core
+vinject y_mirror y_fvf dc 0 ac 1
+iinject 0 y_fvf dc 0 ac 0
 
-* both copies start with the mode latch set, as after a comparator edge
-.nodeset v(xvoltage.xswitch.q)={vdd} v(xvoltage.xswitch.qb)=0
-.nodeset v(xcurrent.xswitch.q)={vdd} v(xcurrent.xswitch.qb)=0
+* newton lands on the mode latch's metastable point or fails outright without a
+* shunt on every node; 1 tohm draws about 3 pa, far below the 108 na the loops carry
+.options rshunt=1e12
 .csparam vmid={vdd/2}
-
 .control
 set num_threads=1
 op
-if v(xvoltage.direct) lt vmid or v(xcurrent.direct) lt vmid
+if v(xcore.direct) lt vmid
   echo error: the mode latch did not settle in direct mode
   quit 1
 end
 ac dec 40 100 1g
-let voltage_ratio = -v(y_fvf_v) / v(y_mirror_v)
-let current_in = -i(vinject_i)
+let voltage_ratio = -v(y_fvf) / v(y_mirror)
+set voltage_plot = $curplot
+alter @vinject[acmag] = 0
+alter @iinject[acmag] = 1
+ac dec 40 100 1g
+let current_in = -i(vinject)
 let current_ratio = -(current_in - 1) / current_in
+let voltage_ratio = {$voltage_plot}.voltage_ratio
 let loop_gain = (voltage_ratio * current_ratio - 1) / (voltage_ratio + current_ratio + 2)
 let gain_db = db(loop_gain)
 let phase_deg = cph(loop_gain) * 180 / pi

@@ -2,30 +2,32 @@ mirror loop gain at the cascode gate reg, direct mode
 .param iph=30n vcol=1.5
 .include $ROOT/benches/fixture_core.spice
 
-* middlebrook's double injection at reg: one copy takes a voltage, the other a current.
+* middlebrook's double injection at reg, voltage then current, on one copy.
 * an inductor break here would hand the cascode's gate load to the ideal source.
-xvoltage y_v y_v out_v reg_v core
-vinject_v reg_v out_v dc 0 ac 1
-xcurrent y_i y_i out_i reg_i core
-vinject_i reg_i out_i dc 0 ac 0
-iinject_i 0 out_i dc 0 ac 1
+xcore y y out reg core
+vinject reg out dc 0 ac 1
+iinject 0 out dc 0 ac 0
 
-* both copies start with the mode latch set, as after a comparator edge
-.nodeset v(xvoltage.xswitch.q)={vdd} v(xvoltage.xswitch.qb)=0
-.nodeset v(xcurrent.xswitch.q)={vdd} v(xcurrent.xswitch.qb)=0
+* newton lands on the mode latch's metastable point or fails outright without a
+* shunt on every node; 1 tohm draws about 3 pa, far below the 108 na the loops carry
+.options rshunt=1e12
 .csparam vmid={vdd/2}
-
 .control
 set num_threads=1
 op
-if v(xvoltage.direct) lt vmid or v(xcurrent.direct) lt vmid
+if v(xcore.direct) lt vmid
   echo error: the mode latch did not settle in direct mode
   quit 1
 end
 ac dec 40 100 1g
-let voltage_ratio = -v(out_v) / v(reg_v)
-let current_in = -i(vinject_i)
+let voltage_ratio = -v(out) / v(reg)
+set voltage_plot = $curplot
+alter @vinject[acmag] = 0
+alter @iinject[acmag] = 1
+ac dec 40 100 1g
+let current_in = -i(vinject)
 let current_ratio = -(current_in - 1) / current_in
+let voltage_ratio = {$voltage_plot}.voltage_ratio
 let loop_gain = (voltage_ratio * current_ratio - 1) / (voltage_ratio + current_ratio + 2)
 let gain_db = db(loop_gain)
 let phase_deg = cph(loop_gain) * 180 / pi

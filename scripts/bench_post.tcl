@@ -1,0 +1,164 @@
+# figures of a reading bench from the record lines of its ngspice log
+# usage: tclsh scripts/bench_post.tcl pwm|direct|channel ?-table? ?RUNLOG?
+source [file join [file dirname [info script]] reading.tcl]
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+set full_scale [expr {(1 << 19) - 1}]
+set latency 2
+set fclk 20e6
+
+proc fail {message} {
+    puts stderr "bench_post: $message"
+    exit 1
+}
+
+proc load_constants {file} {
+    if {[catch {uplevel #0 [list source $file]} message]} {
+        fail "fit constants: $message"
+    }
+    global fit
+    set constants {}
+    foreach name {a_pwm b_pwm a_dir b_dir} {
+        if {![info exists fit($name)]} {
+            fail "fit constants: $file has no $name"
+        }
+        dict set constants $name $fit($name)
+    }
+    return $constants
+}
+
+# the record lines, written to a file of their own so the strict reader sees only them
+proc extract_records {log kind} {
+    if {[catch {open $log r} channel]} {
+        fail "cannot read $log"
+    }
+    set lines {}
+    foreach line [split [read $channel] \n] {
+        if {[regexp {^record (.*)$} $line -> record]} {
+            lappend lines $record
+        }
+    }
+    close $channel
+    if {[llength $lines] == 0} {
+        fail "$log holds no record lines"
+    }
+    return $lines
+}
+
+proc parse_frame {line where} {
+    set fields [regexp -all -inline {\S+} $line]
+    if {[llength $fields] != 6 || [lindex $fields 0] ne "frame"} {
+        fail "$where: expected 'frame iph count direct icol valid', found '$line'"
+    }
+    set frame {}
+    foreach name {iph count direct icol valid} text [lrange $fields 1 end] {
+        if {[catch {reading::number $text $where $name} value]} {
+            fail $value
+        }
+        dict set frame $name $value
+    }
+    return $frame
+}
+
+# reading of one channel frame: direct flag chooses the column current, else the count
+proc frame_reading {frame constants} {
+    global latency fclk
+    if {[dict get $frame direct] > 0.5} {
+        return [list direct [reading::direct_current [dict get $constants a_dir] \
+            [dict get $constants b_dir] [dict get $frame icol]]]
+    }
+    set period [reading::count_time [dict get $frame count] $latency $fclk]
+    return [list pwm [reading::pwm_current [dict get $constants a_pwm] \
+        [dict get $constants b_pwm] $period]]
+}
+
+proc channel_figures {lines constants table} {
+    global full_scale
+    set worst 0.0
+    set flags_wrong 0
+    set dark_count {}
+    set number 0
+    foreach line $lines {
+        incr number
+        set frame [parse_frame $line "record $number"]
+        if {[dict get $frame valid] < 0.5} {
+            fail "record $number: valid is low at the read, so the frame has no reading"
+        }
+        set iph [dict get $frame iph]
+        set direct [expr {[dict get $frame direct] > 0.5}]
+        if {($iph < 8e-9 && $direct) || ($iph > 30e-9 && !$direct)} {
+            incr flags_wrong
+        }
+        lassign [frame_reading $frame $constants] mode value
+        if {$iph == 0} {
+            if {$dark_count eq ""} {
+                set dark_count [dict get $frame count]
+            }
+            set ratio "-"
+        } else {
+            set ratio [expr {abs($value - $iph) / [reading::bound $mode $iph]}]
+            set worst [expr {max($worst, $ratio)}]
+        }
+        if {$table} {
+            puts [format "%-10s count %7d  %-6s  icol %11.4e A  reading %11.4e A  error/bound %s" \
+                [format %.3g $iph] [expr {int([dict get $frame count])}] $mode \
+                [dict get $frame icol] $value \
+                [expr {$ratio eq "-" ? "-" : [format %.3f $ratio]}]]
+        }
+    }
+    puts "error_of_bound = $worst"
+    puts "flag_wrong = $flags_wrong"
+    if {$dark_count eq ""} {
+        fail "no dark frame among the records"
+    }
+    puts "dark_count = [expr {int($dark_count)}]"
+}
+
+set arguments $argv
+set kind [lindex $arguments 0]
+set table [expr {"-table" in $arguments}]
+set arguments [lsearch -all -inline -not -exact [lrange $arguments 1 end] -table]
+if {[llength $arguments] > 0} {
+    set log [lindex $arguments 0]
+} elseif {[info exists env(SIGNOFF_DIR)]} {
+    set log [file join $env(SIGNOFF_DIR) run.log]
+} else {
+    fail "usage: tclsh scripts/bench_post.tcl pwm|direct|channel ?-table? ?RUNLOG?"
+}
+
+set constants [load_constants [file join $root fit constants.tcl]]
+set lines [extract_records $log $kind]
+
+switch -- $kind {
+    pwm - direct {
+        set records_file [file join [file dirname $log] records.dat]
+        set channel [open $records_file w]
+        puts $channel [join $lines \n]
+        close $channel
+        if {[catch {reading::load_records [list $records_file]} records]} {
+            fail $records
+        }
+        if {[llength [reading::select $records $kind]] != [llength $records]} {
+            fail "$log: records of another kind than $kind"
+        }
+        if {$table} {
+            foreach record $records {
+                set value [reading::read_current $record $constants]
+                puts [format "%-10s reading %11.4e A  error %+.3f %%" [format %.3g [dict get $record iph]] \
+                    $value [expr {100.0 * ($value / [dict get $record iph] - 1)}]]
+            }
+        }
+        lassign [reading::error_of_bound $records $constants] worst
+        puts "error_of_bound = $worst"
+        if {$kind eq "pwm"} {
+            lassign [reading::error_pct $records $constants] worst_pct
+            puts "error_pct = $worst_pct"
+        }
+    }
+    channel {
+        channel_figures $lines $constants $table
+    }
+    default {
+        fail "unknown bench kind '$kind'"
+    }
+}
