@@ -16,6 +16,5 @@ tran 20n 44u 0 100n
 meas tran idd avg i(vdd) from=24u to=42u
 let power_uw = -idd * v(vdd)[0] * 1e6
 print power_uw
-rusage totcputime
 .endc
 .end

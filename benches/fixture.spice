@@ -1,7 +1,6 @@
 * bench levels through their source impedances
 vrst_src vrst_s 0 {vrst}
 rrst_src vrst_s vrst 1k
-cvrst vrst 0 1p
 vref_src vref_s 0 {vref}
 rref_src vref_s vref 1k
 cvref vref 0 1p

@@ -9,8 +9,8 @@ vinject y_mirror y_fvf dc 0 ac 1
 iinject 0 y_fvf dc 0 ac 0
 
 * newton lands on the mode latch's metastable point or fails outright without a
-* shunt on every node; 1 tohm draws about 3 pa, far below the 108 na the loops carry
-.options rshunt=1e12
+* shunt on every node; 300 gohm draws about 10 pa, far below the 108 na the loops carry
+.options rshunt=3e11
 .csparam vmid={vdd/2}
 .control
 set num_threads=1

@@ -16,6 +16,5 @@ tran 5n 22u 0 5n
 meas tran icol avg i(vcol_src) from=17u to=22u
 let gain_error_pct = (icol / 1u - 1) * 100
 print gain_error_pct
-rusage totcputime
 .endc
 .end

@@ -10,7 +10,7 @@ iph pd 0 {iph}
 vrst_in rst_s 0 pwl(0 {vdig} 1u {vdig} 1.001u 0)
 rrst_in rst_s rst 1k
 
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 abstol=1e-14
 .csparam vmid={vdd/2}
 .control
 set num_threads=1
@@ -34,6 +34,5 @@ meas tran t_cross when v(pd)=v(vref) fall=1
 meas tran t_out when v(xch.out)=$&vmid rise=1
 let td_ns = (t_out - t_cross) * 1e9
 print td_ns
-rusage totcputime
 .endc
 .end

@@ -20,6 +20,5 @@ let t_from = t_edge + 15u
 let t_to = t_edge + 20u
 meas tran icol avg i(vcol_src) from=$&t_from to=$&t_to
 echo record direct 1e-6 $&vcol_now $&icol
-rusage totcputime
 .endc
 .end

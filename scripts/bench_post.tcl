@@ -1,5 +1,5 @@
 # figures of a reading bench from the record lines of its ngspice log
-# usage: tclsh scripts/bench_post.tcl pwm|direct|channel ?-table? ?RUNLOG?
+# usage: tclsh scripts/bench_post.tcl pwm|direct|channel ?-table? ?-constants FILE? ?RUNLOG?
 source [file join [file dirname [info script]] reading.tcl]
 
 set root [file dirname [file dirname [file normalize [info script]]]]
@@ -118,15 +118,20 @@ set arguments $argv
 set kind [lindex $arguments 0]
 set table [expr {"-table" in $arguments}]
 set arguments [lsearch -all -inline -not -exact [lrange $arguments 1 end] -table]
+set constants_file [file join $root fit constants.tcl]
+if {[set index [lsearch -exact $arguments -constants]] >= 0} {
+    set constants_file [lindex $arguments [expr {$index + 1}]]
+    set arguments [lreplace $arguments $index [expr {$index + 1}]]
+}
 if {[llength $arguments] > 0} {
     set log [lindex $arguments 0]
 } elseif {[info exists env(SIGNOFF_DIR)]} {
     set log [file join $env(SIGNOFF_DIR) run.log]
 } else {
-    fail "usage: tclsh scripts/bench_post.tcl pwm|direct|channel ?-table? ?RUNLOG?"
+    fail "usage: tclsh scripts/bench_post.tcl pwm|direct|channel ?-table? ?-constants FILE? ?RUNLOG?"
 }
 
-set constants [load_constants [file join $root fit constants.tcl]]
+set constants [load_constants $constants_file]
 set lines [extract_records $log $kind]
 
 switch -- $kind {
