@@ -5,7 +5,7 @@ NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 JOBS ?= $(shell nproc)
 
-.PHONY: all netlists channel fit lowend test test-fast clean
+.PHONY: all netlists channel fit lowend cputime test clean
 
 all: netlists cosim
 
@@ -31,6 +31,21 @@ fit: all
 	  cat $(FIT_RUNS)/pwm/tt/run.log $(FIT_RUNS)/direct/tt_vcol_0.5/run.log \
 	      $(FIT_RUNS)/direct/tt_vcol_2.5/run.log | sed -n 's/^record //p'; } > fit/records.dat
 	tclsh scripts/fit.tcl -o fit/constants.tcl fit/records.dat
+
+# direct reading at the low end over 30 mismatch samples (review R7); figures go to the error budget
+lowend: all
+	signoff sim signoff/channel.toml lowend --corner tt --samples 30
+	tclsh scripts/bench_post.tcl spread build/signoff/channel.sim.lowend/spec/lowend/*/run.log
+
+# cpu time of each bench's nominal runs at typical, signoff's own start included
+BENCHES := pwm pwm_dim direct channel startup mirror loop fvf dark
+cputime: all
+	@mkdir -p build/cputime
+	@for bench in $(BENCHES); do \
+	  /usr/bin/time -f "$$bench %U %S" -o build/cputime/$$bench \
+	    signoff sim signoff/channel.toml $$bench --corner tt --samples 0 > build/cputime/$$bench.log 2>&1 || exit 1; \
+	  awk '{printf "%-8s %7.1f s\n", $$1, $$2 + $$3}' build/cputime/$$bench; \
+	done
 
 test: all fit-test logic-test synth-check
 	@echo "pending items:"; cat signoff/pending

@@ -9,7 +9,7 @@ vdig vdig 0 {vdig}
 vrst_in rst_s 0 pulse({vdig} 0 1u 1n 1n 20u 22u)
 rrst_in rst_s rst 1k
 
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 abstol=1e-14 chgtol=1e-17
 .control
 set num_threads=1
 tran 20n 44u 0 100n

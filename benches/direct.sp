@@ -10,7 +10,7 @@ vrst_in rst_s 0 pwl(0 {vdig} 1u {vdig} 1.001u 0)
 rrst_in rst_s rst 1k
 
 * the column current is read 15 to 20 us after the comparator edge
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 abstol=1e-14 chgtol=1e-17
 .csparam vcol_now={vcol}
 .csparam lowend_run={lowend}
 .control

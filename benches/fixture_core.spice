@@ -22,6 +22,7 @@ xswitch pd x z vref inp inn out rst rst_hv direct direct_b edge vdd vdig 0 mode_
 
 * wire loads as in the channel
 cw_pd pd 0 2f
+cw_vrst vrst 0 20f
 cw_x x 0 5f
 cw_y y_fvf 0 5f
 cw_z z 0 5f

@@ -10,7 +10,7 @@ iph pd 0 {iph}
 vrst_in rst_s 0 pwl(0 {vdig} 1u {vdig} 1.001u 0)
 rrst_in rst_s rst 1k
 
-.options method=gear reltol=1e-4 abstol=1e-14
+.options method=gear reltol=1e-4 abstol=1e-14 chgtol=1e-17
 .csparam vmid={vdd/2}
 .control
 set num_threads=1

@@ -40,6 +40,10 @@ the comparator edge with 'timestep too small, trouble with node vrst':
   1 kOhm source was removed from the benches, after which every pwm point ran at
   tt and ff_hot. The pwm benches keep ``abstol=1e-14``, which suits the
   femtoampere leakage they must resolve.
+* direct at 20 nA in 8 of 60 mismatch samples, and pwm_dim at tt, with the same
+  message. The vrst node had no capacitance of its own besides the switch's
+  junction. The channel now carries a 20 fF wire load on vrst and on vref, as the
+  lines to the pixel will, and the runs complete.
 
 Impact ionisation in the FVF sink cascode
 -----------------------------------------
@@ -48,3 +52,12 @@ fell across the cascode at ff_hot. Its impact-ionisation current (0.54 nA) added
 to the sink and moved the subtraction offset by 0.45 nA against the 0.3 nA share.
 A second cascode (MTF, gate on the M1 gate bias) halves that voltage. The column
 sink has no room for it at a column level of 0.5 V, and does not need it there.
+
+Bias devices longer than the model's range
+-------------------------------------------
+The bias diode, the M1 gate-bias copy and both Ibias sinks were single
+sg13_hv_nmos devices of 4 um by 50 um, and the ncas diode 1 um by 40 um, while the
+kit states its model for lengths up to 10 um. Each is now a series stack of 10 um
+devices with common gates (five and four). The fvf block bench moved x by 40 uV,
+the column currents by about 1 pA and the FVF phase margins by less than 0.01
+degree, so the earlier figures stand, now inside the model's range.

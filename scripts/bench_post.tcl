@@ -1,5 +1,6 @@
 # figures of a reading bench from the record lines of its ngspice log
 # usage: tclsh scripts/bench_post.tcl pwm|direct|channel ?-table? ?-constants FILE? ?RUNLOG?
+#        tclsh scripts/bench_post.tcl spread ?-constants FILE? RUNLOG...
 source [file join [file dirname [info script]] reading.tcl]
 
 set root [file dirname [file dirname [file normalize [info script]]]]
@@ -43,6 +44,19 @@ proc extract_records {log kind} {
         fail "$log holds no record lines"
     }
     return $lines
+}
+
+# the strict reader takes files, so the record lines pass through a temporary one
+proc strict_records {lines} {
+    set channel [file tempfile path]
+    puts $channel [join $lines \n]
+    close $channel
+    set status [catch {reading::load_records [list $path]} records]
+    file delete $path
+    if {$status} {
+        fail $records
+    }
+    return $records
 }
 
 proc parse_frame {line where} {
@@ -114,6 +128,44 @@ proc channel_figures {lines constants table} {
     puts "dark_count = [expr {int($dark_count)}]"
 }
 
+# spread of the direct reading error over mismatch samples, grouped by light and column level
+proc spread_figures {logs constants} {
+    set groups [dict create]
+    foreach log $logs {
+        set records [strict_records [extract_records $log direct]]
+        foreach record $records {
+            if {[dict get $record kind] ne "direct"} {
+                fail "$log: spread takes direct records only"
+            }
+            set iph [dict get $record iph]
+            set error [expr {[reading::read_current $record $constants] - $iph}]
+            dict lappend groups [list $iph [dict get $record vcol]] $error
+        }
+    }
+    puts [format "%-8s %-6s %7s %9s %9s %9s %6s" iph vcol samples mean_nA sigma_nA worst_nA over]
+    foreach key [lsort -real -index 0 [dict keys $groups]] {
+        lassign $key iph vcol
+        set errors [dict get $groups $key]
+        set count [llength $errors]
+        set mean [expr {[tcl::mathop::+ {*}$errors] / $count}]
+        set square 0.0
+        set worst 0.0
+        set over 0
+        foreach error $errors {
+            set square [expr {$square + ($error - $mean) ** 2}]
+            if {abs($error) > abs($worst)} {
+                set worst $error
+            }
+            if {abs($error) > [reading::bound direct $iph]} {
+                incr over
+            }
+        }
+        set sigma [expr {$count > 1 ? sqrt($square / ($count - 1)) : 0.0}]
+        puts [format "%-8.3g %-6.3g %7d %9.3f %9.3f %9.3f %6d" $iph $vcol $count \
+            [expr {$mean * 1e9}] [expr {$sigma * 1e9}] [expr {$worst * 1e9}] $over]
+    }
+}
+
 set arguments $argv
 set kind [lindex $arguments 0]
 set table [expr {"-table" in $arguments}]
@@ -123,7 +175,16 @@ if {[set index [lsearch -exact $arguments -constants]] >= 0} {
     set constants_file [lindex $arguments [expr {$index + 1}]]
     set arguments [lreplace $arguments $index [expr {$index + 1}]]
 }
-if {[llength $arguments] > 0} {
+if {$kind eq "spread"} {
+    if {[llength $arguments] == 0} {
+        fail "spread needs at least one run log"
+    }
+    spread_figures $arguments [load_constants $constants_file]
+    exit 0
+}
+if {[llength $arguments] > 1} {
+    fail "one run log at a time, found [llength $arguments]"
+} elseif {[llength $arguments] == 1} {
     set log [lindex $arguments 0]
 } elseif {[info exists env(SIGNOFF_DIR)]} {
     set log [file join $env(SIGNOFF_DIR) run.log]
@@ -136,13 +197,7 @@ set lines [extract_records $log $kind]
 
 switch -- $kind {
     pwm - direct {
-        set records_file [file join [file dirname $log] records.dat]
-        set channel [open $records_file w]
-        puts $channel [join $lines \n]
-        close $channel
-        if {[catch {reading::load_records [list $records_file]} records]} {
-            fail $records
-        }
+        set records [strict_records $lines]
         if {[llength [reading::select $records $kind]] != [llength $records]} {
             fail "$log: records of another kind than $kind"
         }

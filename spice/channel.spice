@@ -8,6 +8,8 @@ xswitch pd x z vref inp inn out rst rst_hv direct direct_b edge vdd vdig vss mod
 
 * wire loads, estimated from a compact core before layout
 cw_pd pd vss 2f
+cw_vrst vrst vss 20f
+cw_vref vref vss 20f
 cw_x x vss 5f
 cw_y y vss 5f
 cw_z z vss 5f

@@ -82,4 +82,19 @@ test post-channel-no-dark "a run without a dark frame fails" -body {
     lindex [post channel post_channel_no_dark.log] 0
 } -result 1
 
+
+
+# spread over samples
+
+test post-spread "two samples at 8 nA read +1 and -2 nA: mean -0.5, sigma 2.12, worst -2, one over" -body {
+    set status [catch {exec tclsh [file join $::root scripts bench_post.tcl] spread \
+        -constants [case post_constants.tcl] [case post_spread_a.log] [case post_spread_b.log] 2>@1} output]
+    set line [lindex [regexp -all -inline -line {^8e-09 .*$} $output] 0]
+    list $status [lrange $line 2 end]
+} -result {0 {2 -0.500 2.121 -2.000 1}}
+
+test post-spread-empty "spread without logs fails" -body {
+    catch {exec tclsh [file join $::root scripts bench_post.tcl] spread \
+        -constants [case post_constants.tcl] 2>@1}
+} -result 1
 tcltest::cleanupTests

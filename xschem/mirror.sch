@@ -37,9 +37,33 @@ C {devices/lab_pin.sym} 1380 -40 0 0 {name=l14 sig_type=std_logic lab=ncas}
 C {devices/lab_pin.sym} 1420 -10 0 1 {name=l15 sig_type=std_logic lab=sink_mid}
 C {devices/lab_pin.sym} 1420 -40 0 1 {name=l16 sig_type=std_logic lab=vss}
 T {same as the fvf sink cascode} 1470 -50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1400 120 0 0 {name=MBS l=50u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1400 120 0 0 {name=MBS l=10u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1420 90 0 1 {name=l17 sig_type=std_logic lab=sink_mid}
 C {devices/lab_pin.sym} 1380 120 0 0 {name=l18 sig_type=std_logic lab=nbias}
-C {devices/lab_pin.sym} 1420 150 0 1 {name=l19 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1420 150 0 1 {name=l19 sig_type=std_logic lab=mbs_s4}
 C {devices/lab_pin.sym} 1420 120 0 1 {name=l20 sig_type=std_logic lab=vss}
 T {matched to the fvf sink} 1470 110 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1400 280 0 0 {name=MBS2 l=10u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1420 250 0 1 {name=l21 sig_type=std_logic lab=mbs_s4}
+C {devices/lab_pin.sym} 1380 280 0 0 {name=l22 sig_type=std_logic lab=nbias}
+C {devices/lab_pin.sym} 1420 310 0 1 {name=l23 sig_type=std_logic lab=mbs_s3}
+C {devices/lab_pin.sym} 1420 280 0 1 {name=l24 sig_type=std_logic lab=vss}
+T {stack of five 10u, same as one 4u/50u within the model's range} 1470 270 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1400 440 0 0 {name=MBS3 l=10u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1420 410 0 1 {name=l25 sig_type=std_logic lab=mbs_s3}
+C {devices/lab_pin.sym} 1380 440 0 0 {name=l26 sig_type=std_logic lab=nbias}
+C {devices/lab_pin.sym} 1420 470 0 1 {name=l27 sig_type=std_logic lab=mbs_s2}
+C {devices/lab_pin.sym} 1420 440 0 1 {name=l28 sig_type=std_logic lab=vss}
+T {part of the MBS stack} 1470 430 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1400 600 0 0 {name=MBS4 l=10u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1420 570 0 1 {name=l29 sig_type=std_logic lab=mbs_s2}
+C {devices/lab_pin.sym} 1380 600 0 0 {name=l30 sig_type=std_logic lab=nbias}
+C {devices/lab_pin.sym} 1420 630 0 1 {name=l31 sig_type=std_logic lab=mbs_s1}
+C {devices/lab_pin.sym} 1420 600 0 1 {name=l32 sig_type=std_logic lab=vss}
+T {part of the MBS stack} 1470 590 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1400 760 0 0 {name=MBS5 l=10u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1420 730 0 1 {name=l33 sig_type=std_logic lab=mbs_s1}
+C {devices/lab_pin.sym} 1380 760 0 0 {name=l34 sig_type=std_logic lab=nbias}
+C {devices/lab_pin.sym} 1420 790 0 1 {name=l35 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1420 760 0 1 {name=l36 sig_type=std_logic lab=vss}
+T {part of the MBS stack} 1470 750 0 0 0.2 0.2 {}

@@ -1,0 +1,115 @@
+# caelumpixel wide-dynamic-range pixel channel
+
+One pixel channel of a wide-dynamic-range imaging chip in IHP SG13G2, on the 3.3 V
+devices (sg13_hv_nmos, sg13_hv_pmos). It reads a photodiode from 20 pA to 10 uA,
+about 114 dB, as one transfer with no gap at the handover, from a 3.0 to 3.6 V
+supply at 0 to 70 C.
+
+Dim light is read by pulse-width modulation. A PMOS switch resets the photodiode
+node pd to vrst (2.7 V), the photocurrent discharges it, and the time T to reach
+vref (1.5 V) is counted by the logic. When the comparator fires, a mode latch
+moves the channel into direct mode: pd is switched onto the node x of a PMOS
+flipped-voltage follower (FVF), and a regulated mirror copies the FVF's shunt
+current, less the FVF bias, into the column line. One two-stage Miller amplifier
+is the comparator in the first phase and the mirror's regulating amplifier in the
+second. The technique follows "Wide Dynamic Range Readout for CMOS Pixel Using PWM
+and Direct Mode Sensing Techniques" (Gómez Ramírez et al.), section II.
+
+```
+            vrst                 vdd
+             |                    |
+        +----------+        +-----------+  y   +--------------------+
+ rst -->| pd_reset |        |    fvf    |----->|       mirror       |---> col
+        +----------+        | M1, sinks |      | M2 M3 M4, sink     |    (column
+             | pd           |  bias     |  x   +--------------------+     line)
+ photo  ----+---------S1----+-----------+------+         ^ reg   | z
+ diode      |                                            |       |
+            +---S2--> inn  +-------+  out ---------------+       |
+   vref ---------S3--> inp |  amp  |------> mode latch --> direct, edge --> logic
+            z ---S2--> inn +-------+         (mode_switch)
+            x ---S3--> inp
+```
+
+The channel is a SPICE subcircuit (spice/channel.spice) over five leaf blocks
+drawn as xschem schematics (xschem/). The logic that counts T is synthesisable
+SystemVerilog (rtl/), simulated inside ngspice through d_cosim and Icarus.
+
+## Results
+
+Figures from the run `signoff run signoff/channel.toml` named in each row (ngspice
+45, kit models as installed); every analog figure comes from the schematic
+netlists, since no block is drawn yet. Limits are the specification's.
+
+RESULTS_TABLE
+
+The rows that stand open, with their reasons and best figures, are in
+signoff/pending, which CI prints.
+
+## Ports
+
+| port | direction | description |
+| --- | --- | --- |
+| vdd | supply | analog supply, 3.0 to 3.6 V |
+| vdig | supply | logic supply for the edge and rst level shifters, 1.08 to 1.32 V |
+| vss | supply | ground |
+| pd | inout | photodiode node (the photodiode and its 50 fF are outside the channel) |
+| vrst | input | reset level, 2.7 V |
+| vref | input | comparator reference, 1.5 V |
+| ibias | input | bias current, 100 nA into the pin |
+| col | output | column line, held between 0.5 and 2.5 V by the column ADC |
+| rst | input | reset, vdig level, active high |
+| edge | output | comparator edge to the logic, vdig level |
+
+The logic (channel_logic) has these ports:
+
+| port | direction | description |
+| --- | --- | --- |
+| clk | input | 20 MHz clock |
+| rst | input | frame reset, active high, in step with clk |
+| frame | input | frame strobe, in step with clk |
+| edge | input | comparator edge from the channel, asynchronous |
+| threshold[18:0] | input | direct-mode threshold count (90 in the benches) |
+| count[18:0] | output | clocks from the fall of rst to the first rising synchronised edge |
+| direct | output | count below threshold, so the column current is the reading |
+| valid | output | outputs updated by the last strobe, cleared by rst |
+
+## Operation
+
+rst must stay high for at least 8 clocks (400 ns): this clears the latch, restores
+pd, lets edge fall through both level shifters and the two-flop synchroniser. The
+first reset after power-up must be at least 3 clocks wide to flush the
+synchroniser. An edge arriving te after the last clock edge with rst high gives
+count = floor(te x fclk) + 2. At the strobe the logic presents the count and the
+direct flag; a strobe before any edge presents 2^19 - 1 with direct low, which
+reads as dark. In direct mode the column ADC samples col at the strobe.
+
+The readings use one gain and offset fit made at typical (fit/constants.tcl):
+
+- PWM: I = (1/T - b_pwm) / a_pwm, with T = (count - 2 + 0.5) / fclk;
+- direct: I = a_dir x Icol + b_dir.
+
+## Use
+
+The tools needed are ngspice 45, xschem, Icarus Verilog, Yosys, Tcl 8.6 with
+tcllib, the IHP SG13G2 PDK under $PDK_ROOT, and `signoff`, the project's sign-off
+command. The last line `signoff run` prints is its verdict, and only SIGNOFF PASS
+is signed off; SIGNOFF OPEN means that everything failing is on the pending list.
+
+```
+make channel    # the whole channel at tt: each input with its count or column current and its reading
+make test       # the test command: builds, runs the fit and logic tests, then signoff run on each configuration
+```
+
+Other targets: `make fit` refits the four constants at typical from the pwm and
+direct benches, `make lowend` runs the direct reading at 8, 20 and 30 nA over 30
+mismatch samples, and `make cputime` times each bench at typical.
+
+## Bench CPU time at typical
+
+CPUTIME_TABLE
+
+## Documents
+
+- doc/error_budget.rst: the error budget of each reading with the simulated figures
+- doc/design_review.rst: the review findings and the run that covers each
+- doc/failures.rst: design failures met, with cause and fix
