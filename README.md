@@ -106,7 +106,23 @@ mismatch samples, and `make cputime` times each bench at typical.
 
 ## Bench CPU time at typical
 
-CPUTIME_TABLE
+CPU time of each bench's nominal runs at tt, from `make cputime` on this revision
+(one ngspice thread a run, signoff's own start of about a second included).
+
+| bench | runs at tt | CPU time |
+| --- | --- | --- |
+| pwm | 1 (9 inputs, 20 pA to 30 nA) | 74.6 s |
+| pwm_dim | 1 (5 pA, 70 C) | 85.1 s |
+| direct | 2 (column at 0.5 and 2.5 V, 5 inputs each) | 51.0 s |
+| channel | 1 (7 clocked frames, 239 us, logic in d_cosim) | 254.9 s |
+| startup | 1 | 11.5 s |
+| mirror | 1 (one sample; the row runs 30) | 6.2 s |
+| loop | 4 (30 nA and 10 uA, column at both ends) | 17.6 s |
+| fvf | 2 (8 nA and 10 uA) | 8.2 s |
+| dark | 1 | 3.1 s |
+
+The longest single run is the channel bench, 4.2 minutes against the 5 minute
+budget.
 
 ## Documents
 
