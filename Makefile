@@ -2,7 +2,7 @@ ROOT := $(CURDIR)
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 LEAVES := pd_reset amp fvf mirror mode_switch
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
-CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 JOBS ?= $(shell nproc)
 
 .PHONY: all netlists channel fit lowend cputime test clean
