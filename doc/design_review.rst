@@ -25,7 +25,7 @@ netlists; the run that made each is named.
      - Cf, a 75 fF cap_cmim from y to x, splits the poles. The larger mirror pair
        adds gate capacitance on y.
      - fvf bench, row fvf_loop_pm, at 8 nA and 10 uA, loop opened at y by double
-       injection: 68.3 degrees worst (ff_hot, 10 uA) in ``signoff run``.
+       injection: 68.4 degrees worst (ff_hot, 10 uA) in ``signoff run``.
    * - R2
      - Direct reading at 8 nA with the column at 0.5 and 2.5 V off typical: an
        uncascoded subtraction sink moves by several nA with the column level.
@@ -33,7 +33,7 @@ netlists; the run that made each is named.
      - Both Ibias sinks cascoded from one bias (ncas), bottom devices of the
        same geometry at the same drain voltage (about 0.28 V).
      - direct bench at 8 and 20 nA, column at 0.5 and 2.5 V, row direct_reading:
-       0.071 of the bound worst (ff_hot, 0.5 V) in ``signoff run``. The idle
+       0.072 of the bound worst (ff_hot, 0.5 V) in ``signoff run``. The idle
        column current moves by 0.07 nA between the two levels at tt.
    * - R3
      - Mirror gain at 1 uA under mismatch with 50 um2 devices: 1.7 to 2.1 %
@@ -41,8 +41,7 @@ netlists; the run that made each is named.
      - high
      - M2 and M3 at 154 um2 each (48 um / 3.2 um, 4 fingers), W/L kept near 15.
        Cc of 1.7 pF holds the loop near 1.8 MHz with the extra capacitance at z.
-     - mirror bench, 30 samples, row mirror_mismatch: 1.18 % sigma at tt,
-       1.25 % at ss_cold; loop bench at 30 nA, row mirror_loop_pm: 72.4 degrees
+     - mirror bench, 30 samples, row mirror_mismatch: 1.20 % sigma at tt; loop bench at 30 nA, row mirror_loop_pm: 72.6 degrees
        worst (ff_hot), in ``signoff run``.
    * - R4
      - PWM reading at every corner: pd on the input device whose drain is the
@@ -51,7 +50,7 @@ netlists; the run that made each is named.
      - pd drives the inverting input on the diode side of the load; the delay is
        budgeted as its fit residue plus its spread.
      - pwm bench, row pwm_reading, and its comparator delay on the 30 nA ramp
-       (td_ns): 30.4 ns at tt, 28.7 ns at ss_cold. The amp bench measured a
+       (td_ns): 30.1 ns at tt, 28.6 ns at ss_cold, 32.5 ns at ff_hot. The amp bench measured a
        kickback of 0.09 fC between crossing and firing.
    * - R5
      - Clocked channel frames run to saturation take 4 to 17 minutes a corner.
@@ -67,15 +66,17 @@ netlists; the run that made each is named.
      - The counter stops on the first rising synchronised edge after rst falls;
        rst is at least 8 clocks wide.
      - channel bench: a 10 uA frame then a 1 nA frame at an 8-clock rst reads
-       1.0035 nA with the PWM flag (row mode_flag); logic self-check case.
+       1.0030 nA (count 1429) with the PWM flag in ``signoff run`` (row mode_flag);
+       logic self-check case.
    * - R7
      - Direct reading at 8 to 24 nA under mismatch: M2 and M3 at 108 nA and the
        two Ibias sinks add an untrimmed offset of several nA sigma.
      - medium
      - Sinks at about 200 um2 in strong inversion; the offset is stated in the
        error budget from a 30-sample run.
-     - ``make lowend`` and the own row direct_mismatch; figures in the error
-       budget. The row is not met and stands in the pending list.
+     - ``make lowend`` and the own row direct_mismatch: 1.67 nA sigma at 8 nA;
+       figures in the error budget. The row is not met and stands in the
+       pending list.
    * - C1
      - Untrimmed mismatch at 8 nA: M2 and M3 in weak inversion and the sinks at
        gm/ID near 10 give about 1.6 nA sigma against the 1 nA bound, while no

@@ -27,9 +27,9 @@ Limit: 5 % of reading from 20 pA to 30 nA at every corner.
      - first cut
    * - comparator delay
      - 1.2 %
-     - td = 30.4 ns at tt, 28.8 ns at ss_cold, 32.9 ns at ff_hot on the 30 nA ramp
-       (pwm bench, ``signoff run``); spread 4.1 ns against 15 ns. Its fit residue
-       is part of the 0.85 % worst error left at 30 nA at tt.
+     - td = 30.1 ns at tt, 28.6 ns at ss_cold, 32.5 ns at ff_hot on the 30 nA ramp
+       (pwm bench, ``signoff run``); spread 3.9 ns against 15 ns. Its fit residue
+       is part of the 0.84 % worst error left at tt.
    * - threshold offset
      - 0.4 %
      - systematic threshold error -0.14 mV at tt, -0.12 and -0.17 mV at the
@@ -52,7 +52,7 @@ Limit: 5 % of reading from 20 pA to 30 nA at every corner.
      -
    * - total
      - 5 %
-     - worst 0.69 % at ss_cold, 0.85 % at tt, 1.49 % at ff_hot (pwm bench, row
+     - worst 0.69 % at ss_cold, 0.84 % at tt, 1.50 % at ff_hot (pwm bench, row
        pwm_reading, ``signoff run``)
 
 The amplifier's random input offset, 10.9 mV sigma at a common mode of 1.5 V over
@@ -98,19 +98,18 @@ corner, with the column at 0.5 and 2.5 V.
    * - total
      - 1 nA
      - 5 %
-     - worst 0.071 of the bound, at ff_hot with the column at 0.5 V (direct bench,
+     - worst 0.072 of the bound, at ff_hot with the column at 0.5 V (direct bench,
        row direct_reading, ``signoff run``)
 
 Mismatch
 --------
 The specification's mirror row holds the gain error at 1 uA to 2 % sigma. The
 plan split it as M2 and M3 1.0 %, amplifier offset 0.3 % and subtraction sinks
-0.3 %. The mirror bench measured 1.18 % sigma at tt and 1.25 % at ss_cold over 30
-samples (row mirror_mismatch, ``signoff run``).
+0.3 %. The mirror bench measured 1.20 % sigma at tt over 30 samples (row mirror_mismatch, ``signoff run``).
 
 At the low end of direct mode the mismatch acts on the standing Ibias + Iph as an
-untrimmed offset. The 30-sample run (``make lowend``, the own row direct_mismatch
-in ``signoff run``) gives the error of the direct reading against the fit made at
+untrimmed offset. The 30-sample run of the own row direct_mismatch in ``signoff run``
+(the same runs as ``make lowend``) gives the error of the direct reading against the fit made at
 typical:
 
 .. list-table::
@@ -124,42 +123,42 @@ typical:
      - samples over the 1 nA bound
    * - 8 nA
      - 0.5 V
-     - 0.03 nA
-     - 1.66 nA
-     - 3.84 nA
-     - 15 of 30
+     - -0.35 nA
+     - 1.67 nA
+     - 3.75 nA
+     - 18 of 30
    * - 8 nA
      - 2.5 V
-     - -0.04 nA
-     - 1.66 nA
-     - 3.78 nA
-     - 15 of 30
+     - -0.42 nA
+     - 1.67 nA
+     - 3.68 nA
+     - 18 of 30
    * - 20 nA
      - 0.5 V
-     - 0.03 nA
-     - 1.82 nA
-     - 4.22 nA
-     - 17 of 30
-   * - 20 nA
-     - 2.5 V
-     - -0.04 nA
-     - 1.82 nA
+     - -0.40 nA
+     - 1.83 nA
      - 4.15 nA
-     - 16 of 30
+     - 18 of 30
+   * - 20 nA
+     - 2.5 V
+     - -0.47 nA
+     - 1.83 nA
+     - 4.08 nA
+     - 18 of 30
    * - 30 nA
      - 0.5 V
-     - 0.04 nA
-     - 1.95 nA
-     - 4.53 nA
-     - 13 of 30
+     - -0.44 nA
+     - 1.96 nA
+     - 4.48 nA
+     - 11 of 30
    * - 30 nA
      - 2.5 V
-     - -0.03 nA
-     - 1.95 nA
-     - 4.46 nA
-     - 14 of 30
+     - -0.51 nA
+     - 1.96 nA
+     - 4.41 nA
+     - 11 of 30
 
-Half of the untrimmed channels miss the 1 nA bound at 8 nA. A hand estimate from
+More than half of the untrimmed channels miss the 1 nA bound at 8 nA. A hand estimate from
 the kit's spread (4.5 mV um for PMOS, 7 mV um for NMOS) and the simulated gm/ID
 gives 1.3 nA for M2 and M3 at 108 nA (gm/ID of 24) and 0.7 nA for the two sinks
 (gm/ID of 9.7), about 1.5 nA together, close to the run. More gate area cannot

@@ -36,11 +36,33 @@ SystemVerilog (rtl/), simulated inside ngspice through d_cosim and Icarus.
 
 ## Results
 
-Figures from the run `signoff run signoff/channel.toml` named in each row (ngspice
-45, kit models as installed); every analog figure comes from the schematic
-netlists, since no block is drawn yet. Limits are the specification's.
+Every analog figure comes from the schematic netlists (ngspice 45, the kit's models
+as installed), since no block is drawn yet. Limits are the specification's.
 
-RESULTS_TABLE
+All figures below are from the `signoff run signoff/channel.toml` that `make test`
+ran from a clean clone of this revision (verdict SIGNOFF OPEN: every failing item
+is on the pending list).
+
+| figure | row | limit | worst | corner | source |
+| --- | --- | --- | --- | --- | --- |
+| PWM reading error, 20 pA to 30 nA | pwm_reading | at most 5 % | 1.50 % (0.84 % tt, 0.69 % ss_cold) | ff_hot | schematic |
+| direct reading error over its bound, 8 nA to 10 uA, column at 0.5 and 2.5 V | direct_reading | at most 1 | 0.072 | ff_hot, 0.5 V | schematic |
+| wrong mode flags | mode_flag | 0 | 0 | all | schematic with logic |
+| whole channel reading error over its bound | function_typical | at most 1 | 0.061 | tt | schematic with logic |
+| whole channel reading error over its bound | function | at most 1 | 0.103 | ss_cold | schematic with logic |
+| first frame after a supply ramp, error over its bound | startup | at most 1 | 0.0006 | tt | schematic |
+| mirror gain error at 1 uA, sigma of 30 samples | mirror_mismatch | at most 2 % | 1.20 % | tt | schematic |
+| mirror loop phase margin, 30 nA and 10 uA, column at both ends | mirror_loop_pm | at least 55 deg | 72.6 deg | ff_hot, 30 nA | schematic |
+| FVF loop phase margin, 8 nA and 10 uA | fvf_loop_pm | at least 45 deg | 68.4 deg | ff_hot, 10 uA | schematic |
+| analog supply power in the dark | dark_power | at most 30 uW | 11.3 uW | tt | schematic |
+| PWM reading error at 5 pA, 70 C (stretch) | pwm_dim | at most 10 % | 6.83 % | ff_hot | schematic |
+| count presented by a strobe before any edge | dark_frame (own) | 524287 | 524287 | tt | schematic with logic |
+| direct reading at 8, 20, 30 nA under mismatch, every sample | direct_mismatch (own) | at most 1 | 4.15, not met | tt | schematic |
+| model against transistors | model_agreement | at most 1 | not built | | |
+| logic bench, reset test, flow slack and violations | logic_bench, logic_reset, flow_* | | not built | | |
+
+The comparator delay on the 30 nA ramp (review finding R4) is 30.1 ns at tt,
+28.6 ns at ss_cold and 32.5 ns at ff_hot (pwm bench, same run).
 
 The rows that stand open, with their reasons and best figures, are in
 signoff/pending, which CI prints.
