@@ -1,7 +1,7 @@
 amp block testbench
 .lib cornerMOShv.lib mos_tt
 .lib cornerCAP.lib cap_typ
-.include /work/main/build/xschem/amp.spice
+.include ../../xschem/amp.spice
 .param vsup=3.3 iz=130n vcol=0.5
 
 vdd vdd 0 {vsup}

@@ -20,7 +20,7 @@ rframe frame_src frame 1k
 * counts are checked below.
 .model to_digital adc_bridge in_low=0.6 in_high=0.6
 .model to_analog dac_bridge out_low=0 out_high=1.2 t_rise=1n t_fall=1n
-.model dut d_cosim simulation="ivlng" sim_args=["/work/main/build/cosim/channel_logic_cosim.vvp"]
+.model dut d_cosim simulation="ivlng" sim_args=["../../cosim/channel_logic_cosim.vvp"]
 
 abridge_in [clk rst edge frame] [clk_d rst_d edge_d frame_d] to_digital
 adut [frame_d edge_d rst_d clk_d]

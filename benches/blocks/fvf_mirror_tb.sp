@@ -2,8 +2,8 @@ fvf and mirror block bench
 .lib cornerMOShv.lib mos_tt
 .lib cornerCAP.lib cap_typ
 .lib cornerRES.lib res_typ
-.include /work/main/build/xschem/fvf.spice
-.include /work/main/build/xschem/mirror.spice
+.include ../../xschem/fvf.spice
+.include ../../xschem/mirror.spice
 .param vsup=3.3 iph=0 vcol=2.5
 .temp 27
 .options method=gear reltol=1e-4

@@ -1,6 +1,6 @@
 pd_reset block testbench
 .lib cornerMOShv.lib mos_tt
-.include /work/main/build/xschem/pd_reset.spice
+.include ../../xschem/pd_reset.spice
 .param vsup=3.3
 
 vdd vdd 0 {vsup}

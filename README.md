@@ -124,7 +124,8 @@ make test       # the test command: builds, runs the fit and logic tests, then s
 
 Other targets: `make fit` refits the four constants at typical from the pwm and
 direct benches, `make lowend` runs the direct reading at 8, 20 and 30 nA over 30
-mismatch samples, and `make cputime` times each bench at typical.
+mismatch samples, `make blocks` runs the short bench of each leaf at tt
+(benches/blocks), and `make cputime` times each bench at typical.
 
 ## Bench CPU time at typical
 
