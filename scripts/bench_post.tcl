@@ -4,7 +4,6 @@
 source [file join [file dirname [info script]] reading.tcl]
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-set full_scale [expr {(1 << 19) - 1}]
 set latency 2
 set fclk 20e6
 
@@ -28,8 +27,8 @@ proc load_constants {file} {
     return $constants
 }
 
-# the record lines, written to a file of their own so the strict reader sees only them
-proc extract_records {log kind} {
+# the record lines of a run log, without their prefix
+proc extract_records {log} {
     if {[catch {open $log r} channel]} {
         fail "cannot read $log"
     }
@@ -87,7 +86,6 @@ proc frame_reading {frame constants} {
 }
 
 proc channel_figures {lines constants table} {
-    global full_scale
     set worst 0.0
     set flags_wrong 0
     set dark_count {}
@@ -132,7 +130,7 @@ proc channel_figures {lines constants table} {
 proc spread_figures {logs constants} {
     set groups [dict create]
     foreach log $logs {
-        set records [strict_records [extract_records $log direct]]
+        set records [strict_records [extract_records $log]]
         foreach record $records {
             if {[dict get $record kind] ne "direct"} {
                 fail "$log: spread takes direct records only"
@@ -193,7 +191,7 @@ if {[llength $arguments] > 1} {
 }
 
 set constants [load_constants $constants_file]
-set lines [extract_records $log $kind]
+set lines [extract_records $log]
 
 switch -- $kind {
     pwm - direct {
