@@ -1,0 +1,103 @@
+package require tcltest 2
+namespace import ::tcltest::test
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+set temporary [file join $root build tests]
+if {[set index [lsearch -exact $argv -tmpdir]] >= 0} {
+    set temporary [file normalize [lindex $argv [expr {$index + 1}]]]
+}
+set known [file join $root tests cases budget known]
+
+# a fresh copy of the known runs, to be damaged by a test
+proc runs {name} {
+    set folder [file join $::temporary budget $name]
+    file delete -force $folder
+    file mkdir [file dirname $folder]
+    file copy $::known $folder
+    return $folder
+}
+
+proc budget {folder} {
+    set status [catch {exec tclsh [file join $::root scripts budget.tcl] -samples 3 $folder 2>@1} output]
+    return [list $status $output]
+}
+
+# value of one row, by figure and corner
+proc cell {output figure corner} {
+    foreach line [split $output \n] {
+        set fields [lmap field [split $line |] {string trim $field}]
+        if {[lindex $fields 2] eq $figure && [lindex $fields 3] eq $corner} {
+            return [lindex $fields 4]
+        }
+    }
+    error "no row $figure at $corner in: $output"
+}
+
+proc write {path text} {
+    set channel [open $path w]
+    puts $channel $text
+    close $channel
+}
+
+test budget-known "corner values, spreads and sample sigma of the known runs" -body {
+    lassign [budget $known] status output
+    list $status [cell $output delay_fast_ns ss_cold] \
+        [cell $output delay_fast_ns "spread, ff_hot against tt"] \
+        [cell $output delay_slow_ns "spread, ss_cold against tt"] \
+        [cell $output trip_mv "tt, sigma of 3 samples"] \
+        [cell $output trip_mv "ff_hot, mean of 3 samples"] \
+        [cell $output leak_1v5_pa ff_hot] \
+        [cell $output gain_error_pct "tt, sigma of 3 samples"]
+} -result {0 28 5 30 1 11 0.73 1}
+
+test budget-order "the worst corner follows the values when they swap corners" -body {
+    set folder [runs swapped]
+    set spec [file join $folder corners spec comparator]
+    file rename [file join $spec ss_cold] [file join $spec held]
+    file rename [file join $spec ff_hot] [file join $spec ss_cold]
+    file rename [file join $spec held] [file join $spec ff_hot]
+    lassign [budget $folder] status output
+    list $status [cell $output delay_fast_ns "spread, ss_cold against tt"] \
+        [cell $output delay_slow_ns "spread, ff_hot against tt"]
+} -result {0 5 30}
+
+test budget-missing "a missing corner log fails" -body {
+    set folder [runs missing]
+    file delete [file join $folder corners spec leakage ff_hot run.log]
+    lindex [budget $folder] 0
+} -result 1
+
+test budget-missing-sample "a missing sample fails" -body {
+    set folder [runs short]
+    file delete -force [file join $folder samples spec offset ss_cold_sample_2]
+    lindex [budget $folder] 0
+} -result 1
+
+test budget-garbled "a value that is not a number fails" -body {
+    set folder [runs garbled]
+    write [file join $folder corners spec injection tt run.log] \
+        "injection_mv = 1.2e-0x\ninjection_pct = 1.0"
+    lindex [budget $folder] 0
+} -result 1
+
+test budget-nan "nan from a failed measure fails" -body {
+    set folder [runs nan]
+    write [file join $folder corners spec pd_node ss_cold run.log] \
+        "node_ff = nan\nkickback_fast_fc = -0.2\nkickback_slow_fc = -0.1"
+    lindex [budget $folder] 0
+} -result 1
+
+test budget-absent "a log without its figure fails" -body {
+    set folder [runs absent]
+    write [file join $folder corners spec gain tt run.log] "Error: measure icol_read failed"
+    lindex [budget $folder] 0
+} -result 1
+
+test budget-twice "a figure printed twice in one run fails" -body {
+    set folder [runs twice]
+    write [file join $folder mirror spec mirror tt_sample_1 run.log] \
+        "gain_error_pct = 1.0\ngain_error_pct = 2.0"
+    lindex [budget $folder] 0
+} -result 1
+
+tcltest::cleanupTests
