@@ -20,4 +20,3 @@ budget-table:
 
 budget: budget-runs
 	@$(MAKE) --no-print-directory budget-table
-

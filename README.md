@@ -80,6 +80,7 @@ signoff/pending, which CI prints.
 | ibias | input | bias current, 100 nA into the pin |
 | col | output | column line, held between 0.5 and 2.5 V by the column ADC |
 | rst | input | reset, vdig level, active high |
+| az | input | idle-current sample, vdig level, active high (held low until the sample is built) |
 | edge | output | comparator edge to the logic, vdig level |
 
 The logic (channel_logic) has these ports:
@@ -125,7 +126,10 @@ make test       # the test command: builds, runs the fit and logic tests, then s
 Other targets: `make fit` refits the four constants at typical from the pwm and
 direct benches, `make lowend` runs the direct reading at 8, 20 and 30 nA over 30
 mismatch samples, `make blocks` runs the short bench of each leaf at tt
-(benches/blocks), and `make cputime` times each bench at typical.
+(benches/blocks), `make cputime` times each bench at typical, and `make budget` runs
+the budget benches at tt, ss_cold and ff_hot with their mismatch samples and prints
+every figure of the error budget with its corner and run (about 9.7 minutes of CPU on
+two cores).
 
 ## Bench CPU time at typical
 
