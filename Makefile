@@ -18,6 +18,7 @@ build/xschem/%.spice: xschem/%.sch
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* failed"; rm -f $@; exit 1; }
 
 include mk/logic.mk
+include mk/layout.mk
 
 channel: all
 	signoff sim signoff/channel.toml channel --corner tt

@@ -1,0 +1,17 @@
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUT_CELLS := amp fvf
+LAYOUT_GDS := $(LAYOUT_CELLS:%=build/layout/%.gds)
+
+.PHONY: layout
+
+layout: $(LAYOUT_GDS)
+
+# Magic keeps going after an error in a script, so the script's own last line is checked.
+# The blocks share generated device cells in build/layout, so they are drawn one at a time.
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p build/layout
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout/$*.log 2>&1
+	@grep -q '^$* magic drc: 0$$' build/layout/$*.log && test -s $@ || { echo "layout of $* failed, see build/layout/$*.log"; rm -f $@; exit 1; }
+
+build/layout/fvf.gds: | build/layout/amp.gds
