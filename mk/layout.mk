@@ -15,3 +15,16 @@ build/layout/%.gds: layout/%.tcl
 	@grep -q '^$* magic drc: 0$$' build/layout/$*.log && test -s $@ || { echo "layout of $* failed, see build/layout/$*.log"; rm -f $@; exit 1; }
 
 build/layout/fvf.gds: | build/layout/amp.gds
+
+# the project's own latch-up (LU.b) and wide-metal spacing rules on every drawn block
+RULES := latchup wide_metal
+
+.PHONY: rules
+rules: $(LAYOUT_GDS)
+	@status=0; \
+	for cell in $(LAYOUT_CELLS); do \
+	  for rule in $(RULES); do \
+	    klayout -b -r rules/$$rule.drc -rd input=build/layout/$$cell.gds || status=1; \
+	  done; \
+	done; \
+	exit $$status
