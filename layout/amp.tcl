@@ -127,10 +127,12 @@ box values 0 0 0 0
 # rows and bus tracks
 set nbase 4.0
 set ptop 23.6
-set bottom_bus {tail 3.3 diode 2.7 first 2.1 out 1.5 miller 0.9}
-set middle_bus {inn 11.6 inp 12.2 nbias 12.8 direct_b 13.4 diode 14.0 first 14.6 direct 15.2}
-set top_bus {diode 24.4 first 25.0 out 25.6 miller 26.2}
-set riser_x {diode 17.6 first 18.3 out 19.0 miller 19.7}
+# The first stage's output (first) sees the second stage's gain through any
+# coupling to out or miller, so its tracks sit apart, beside static nets.
+set bottom_bus {first 3.4 tail 2.7 diode 2.1 out 1.5 miller 0.9}
+set middle_bus {inn 11.6 inp 12.2 nbias 12.8 diode 13.4 direct_b 14.0 first 14.6 direct 15.2}
+set top_bus {first 24.4 diode 25.2 out 25.8 miller 26.4}
+set riser_x {first 17.6 diode 18.6 out 19.3 miller 20.0}
 
 # nmos row, gates up; the input pair sits between two dummies
 set nmos {
