@@ -57,7 +57,7 @@ cputime: all
 	  awk '{printf "%-8s %7.1f s\n", $$1, $$2 + $$3}' build/cputime/$$bench; \
 	done
 
-test: all fit-test logic-test synth-check
+test: all layout rules fit-test logic-test synth-check
 	@echo "pending items:"; cat signoff/pending
 	@for config in $(CONFIGS); do signoff run $$config -j $(JOBS) || exit 1; done
 

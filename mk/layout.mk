@@ -28,3 +28,8 @@ rules: $(LAYOUT_GDS)
 	  done; \
 	done; \
 	exit $$status
+
+# picture of the drawn core for the documents
+.PHONY: layout-png
+layout-png: $(LAYOUT_GDS)
+	$(PYTHON_EXE) scripts/layout_png.py doc/core_layout.png $(LAYOUT_GDS)

@@ -67,6 +67,42 @@ The comparator delay on the 30 nA ramp (review finding R4) is 30.1 ns at tt,
 The rows that stand open, with their reasons and best figures, are in
 signoff/pending, which CI prints.
 
+## Layout
+
+The amplifier and the FVF are drawn by one Magic Tcl script each (layout/amp.tcl,
+layout/fvf.tcl) from the kit's device generators, and `make layout` writes
+build/layout/CELL.mag and CELL.gds. The regulated mirror is not drawn yet. In the
+amplifier the input pair and the load pair each stand side by side between two
+shorted dummies, and the first stage's output is routed apart from out and miller.
+In the FVF the bias diode stack, the gate bias copy and the FVF sink are three
+identical rows of 10 um gates, and the 100 um bias resistor lies along the bottom.
+Magic writes no EXTBlock for rppd, so the FVF script adds it as a mask hint over the
+resistor.
+
+![amplifier (left) and FVF (right)](doc/core_layout.png)
+
+| block | DRC errors | LVS | area | wiring capacitance |
+| --- | --- | --- | --- | --- |
+| amp | 0 | match | 2002.9 um2 | 71.8 fF |
+| fvf | 0 | match | 3116.6 um2 | 176.4 fF |
+
+Figures are from `signoff run signoff/core.toml --only drc,lvs,pex`. The configuration
+signoff/core.toml (kind analog) holds the three core blocks and one own row on each
+block alone: the comparator delay on the 30 nA ramp (at most 40 ns, from the error
+budget; 37.3 ns extracted at tt, 31.3 ns on the schematic), vdd - x of the FVF at
+100 nA (0.2 to 0.6 V; 0.279 V extracted at tt) and the mirror's gain error at 1 uA in
+direct mode (schematic, until the mirror is drawn). No limits file is locked for it,
+so its corners repeat the channel's.
+
+Two of the kit's rules are also measured by the project's own KLayout DRC scripts
+(rules/), run by `make rules` on every drawn block: LU.b (every part of an N+ area
+outside an nwell within 20 um of a substrate tie) and the space beside wide metal
+(M1.e, M1.f, Mn.e, Mn.f, TM2.bR). Each prints the rule, the layer and the place in um,
+and exits non-zero on a violation or an unreadable layout. The planted fault
+tests/faults/dropped_substrate_tie.patch removes the FVF's middle substrate tie, which
+leaves the ncas stack more than 20 um from any tie. `make layout-png` redraws the
+picture above.
+
 ## Ports
 
 | port | direction | description |
