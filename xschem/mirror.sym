@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -60 -20 60 -20 {}
-L 4 -60 180 60 180 {}
-L 4 -60 -20 -60 180 {}
-L 4 60 -20 60 180 {}
+L 4 -60 280 60 280 {}
+L 4 -60 -20 -60 280 {}
+L 4 60 -20 60 280 {}
 B 5 -82.5 -2.5 -77.5 2.5 {name=x dir=inout}
 L 7 -80 0 -60 0 {}
 T {x} -55 -6 0 0 0.2 0.2 {}
@@ -32,11 +32,26 @@ T {nbias} -55 94 0 0 0.2 0.2 {}
 B 5 -82.5 117.5 -77.5 122.5 {name=ncas dir=in}
 L 7 -80 120 -60 120 {}
 T {ncas} -55 114 0 0 0.2 0.2 {}
-B 5 -82.5 137.5 -77.5 142.5 {name=vdd dir=inout}
+B 5 -82.5 137.5 -77.5 142.5 {name=sample dir=in}
 L 7 -80 140 -60 140 {}
-T {vdd} -55 134 0 0 0.2 0.2 {}
-B 5 -82.5 157.5 -77.5 162.5 {name=vss dir=inout}
+T {sample} -55 134 0 0 0.2 0.2 {}
+B 5 -82.5 157.5 -77.5 162.5 {name=sample_b dir=in}
 L 7 -80 160 -60 160 {}
-T {vss} -55 154 0 0 0.2 0.2 {}
-T {@symname} -55 185 0 0 0.3 0.3 {}
+T {sample_b} -55 154 0 0 0.2 0.2 {}
+B 5 -82.5 177.5 -77.5 182.5 {name=charge dir=in}
+L 7 -80 180 -60 180 {}
+T {charge} -55 174 0 0 0.2 0.2 {}
+B 5 -82.5 197.5 -77.5 202.5 {name=connect dir=in}
+L 7 -80 200 -60 200 {}
+T {connect} -55 194 0 0 0.2 0.2 {}
+B 5 -82.5 217.5 -77.5 222.5 {name=connect_b dir=in}
+L 7 -80 220 -60 220 {}
+T {connect_b} -55 214 0 0 0.2 0.2 {}
+B 5 -82.5 237.5 -77.5 242.5 {name=vdd dir=inout}
+L 7 -80 240 -60 240 {}
+T {vdd} -55 234 0 0 0.2 0.2 {}
+B 5 -82.5 257.5 -77.5 262.5 {name=vss dir=inout}
+L 7 -80 260 -60 260 {}
+T {vss} -55 254 0 0 0.2 0.2 {}
+T {@symname} -55 285 0 0 0.3 0.3 {}
 T {@name} 65 -35 0 0 0.2 0.2 {}
