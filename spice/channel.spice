@@ -1,10 +1,11 @@
 * wide-dynamic-range pixel channel: the five leaves wired
 .subckt channel vdd vdig vss pd vrst vref ibias col rst az edge
-xreset pd vrst rst_hv vdd vss pd_reset
-xamp inp inn out direct direct_b nbias vdd vss amp
+xreset pd vrst rst_sw vdd vss pd_reset
+xamp inp inn out reg reg_b nbias vdd vss amp
 xfvf x y ibias nbias ncas vdd vss fvf
-xmirror x y z out col nbias ncas vdd vss mirror
-xswitch pd x z vref inp inn out rst rst_hv direct direct_b edge vdd vdig vss mode_switch
+xmirror x y z out col nbias ncas sample sample_b charge connect connect_b vdd vss mirror
+xswitch pd x z vref inp inn out rst az rst_sw reg reg_b sample sample_b charge connect connect_b
++ edge ibias nbias ncas vdd vdig vss mode_switch
 
 * wire loads, estimated from a compact core before layout
 cw_pd pd vss 2f
@@ -19,9 +20,15 @@ cw_inp inp vss 2f
 cw_col col vss 10f
 cw_nbias nbias vss 10f
 cw_ncas ncas vss 10f
-cw_rst_hv rst_hv vss 5f
-cw_direct direct vss 8f
-cw_direct_b direct_b vss 8f
+cw_ibias ibias vss 5f
+cw_rst_sw rst_sw vss 5f
+cw_reg reg vss 8f
+cw_reg_b reg_b vss 8f
+cw_sample sample vss 5f
+cw_sample_b sample_b vss 5f
+cw_charge charge vss 5f
+cw_connect connect vss 5f
+cw_connect_b connect_b vss 5f
 cw_edge edge vss 5f
 cw_az az vss 5f
 .ends channel

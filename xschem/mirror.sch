@@ -132,10 +132,10 @@ C {devices/lab_pin.sym} 680 -160 0 0 {name=l74 sig_type=std_logic lab=charge}
 C {devices/lab_pin.sym} 720 -130 0 1 {name=l75 sig_type=std_logic lab=hold}
 C {devices/lab_pin.sym} 720 -160 0 1 {name=l76 sig_type=std_logic lab=vss}
 T {pre-charge from the bias diode, a replica of the sink gate} 770 -170 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 700 0 0 0 {name=CH model=cap_cmim w=26u l=26u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 700 0 0 0 {name=CH model=cap_cmim w=18.5u l=18.5u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 700 -30 0 1 {name=l77 sig_type=std_logic lab=hold}
 C {devices/lab_pin.sym} 700 30 0 1 {name=l78 sig_type=std_logic lab=vss}
-T {1 pF: 2 us settling at 0.5 uS, under 0.1 mV of charge residue} 770 -10 0 0 0.2 0.2 {}
+T {0.5 pF: 1 us settling at 0.5 uS, 0.3 mV of charge residue} 770 -10 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 700 160 0 0 {name=MK l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 720 130 0 1 {name=l79 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 680 160 0 0 {name=l80 sig_type=std_logic lab=x}
