@@ -61,3 +61,52 @@ kit states its model for lengths up to 10 um. Each is now a series stack of 10 u
 devices with common gates (five and four). The fvf block bench moved x by 40 uV,
 the column currents by about 1 pA and the FVF phase margins by less than 0.01
 degree, so the earlier figures stand, now inside the model's range.
+
+Pre-charge through the bias line slowed the sample
+--------------------------------------------------
+The first idle-current sample closed its sample switch at az's rise, with the hold
+capacitor tied to nbias for a short pre-charge. The sink's drain w still sat at
+the column level, so its charge (w sees M4's drain and the column switch) went
+into nbias through the pre-charge switch and lifted the bias line by 0.05 to
+0.07 V. The bias diode restores nbias with a time constant near 3 us, and the
+hold node followed it: after a 10 uA frame the sample took 18 to 22 us to settle
+within 0.1 mV at ss_cold, ff_hot and tt (prototype settling bench, vcol 1.5 V).
+Closing the sample switch only after the pre-charge, with the column switch still
+open, gave the same 20.7 us, because the amplifier had pulled its output low
+against a floating w and z collapsed when w joined the hold node. The fix keeps
+the column switch closed while the hold node is pre-charged, opens it at the end
+of the pre-charge, and only then closes the sample switch. With the hold
+capacitor halved to 0.5 pF (time constant about 1 us at 0.5 uS) the sample
+settles in 9.6 to 11.5 us after a 10 uA frame at ss_cold and ff_hot, column at
+0.5 and 2.5 V.
+
+First sample after power-up from a dead bias line
+-------------------------------------------------
+With az high from power-up, the pre-charge pulse ran before the bias existed and
+left the hold node near 0.14 V at ss_cold. The sink then slewed the hold
+capacitor for more than 20 us. The ramp that ends the pre-charge is now a
+current-starved node discharged from nbias, so the pre-charge lasts until the
+bias is up, and the start-up kick brings the bias up in about 2 us. The hold node
+then settles 19 to 27 us after power-up (prototype settling bench), so the first
+reset after power-up is stated at 600 clocks (30 us).
+
+Handover at 10 uA drove pd and x below ground
+---------------------------------------------
+At ss_cold the 10 uA handover pulled pd and x to -0.85 V, and x stayed negative
+for several microseconds: the shunt gate y can only fall at the FVF sink's
+100 nA into about 1.5 pF of gate. Two devices fix it. A clamp NMOS from vdd to
+pd with its gate on ncas holds pd near ground while S1 closes, and is off by
+many decades once pd is above 1 V. A slew boost pulls y down while x is more
+than a threshold below vdd and is off at the regulated level. pd's lowest value
+at the 10 uA handover is now 0.14 to 0.25 V at ss_cold and ff_hot (prototype
+settling bench).
+
+Sample switch charge with its gates at vdd
+------------------------------------------
+With the sample switch and its dummy driven between vss and vdd, the hold node
+stepped by 0.41 mV at ss_cold, 0.53 mV at tt and 0.67 mV at ff_hot when the
+switch opened (1 pF hold capacitor), 0.2 to 0.35 nA at the held half's 0.5 uS,
+with a spread of 0.13 nA over the corners against its 0.15 nA share. The switch
+and dummy drivers now run from vsw, two NMOS diode drops fed by a long PMOS, so
+the high level follows the NMOS threshold and not vdd. The step is 0.23 to
+0.29 mV with the 0.5 pF hold capacitor, about 0.01 nA of spread.
