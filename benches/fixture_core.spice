@@ -13,12 +13,16 @@ vcol_src col_s 0 {vcol}
 rcol_src col_s col 5k
 ccol col 0 {ccol}
 vrst_in rst 0 0
+vaz_in az 0 0
 
-xreset pd vrst rst_hv vdd 0 pd_reset
-xamp inp inn out direct direct_b nbias vdd 0 amp
+xreset pd vrst rst_sw vdd 0 pd_reset
+xamp inp inn out reg_on reg_b nbias vdd 0 amp
 xfvf x y_fvf ibias nbias ncas vdd 0 fvf
-xmirror x y_mirror z reg col nbias ncas vdd 0 mirror
-xswitch pd x z vref inp inn out rst rst_hv direct direct_b edge vdd vdig 0 mode_switch
+* the hold node has no dc path in direct mode, so the loop benches tie it to nbias
+* through its own pre-charge switch, as at the start of az
+xmirror x y_mirror z reg col nbias ncas sample sample_b vdd connect connect_b vdd 0 mirror
+xswitch pd x z vref inp inn out rst az rst_sw reg_on reg_b sample sample_b charge_unused connect connect_b
++ edge ibias nbias ncas vdd vdig 0 mode_switch
 
 * wire loads as in the channel
 cw_pd pd 0 2f
@@ -32,6 +36,15 @@ cw_inp inp 0 2f
 cw_col col 0 10f
 cw_nbias nbias 0 10f
 cw_ncas ncas 0 10f
-cw_direct direct 0 8f
-cw_direct_b direct_b 0 8f
+cw_reg reg_on 0 8f
+cw_reg_b reg_b 0 8f
 .ends core
+
+* starting guesses for the bias line, the bias detector, the az timing and the
+* mode latch in direct mode, which
+* newton otherwise loses between their two stable states
+.nodeset v(xcore.ibias)=0.75 v(xcore.nbias)=0.75 v(xcore.ncas)=0.9
+.nodeset v(xcore.xswitch.nok)=0 v(xcore.xswitch.vsw)=1.6
+.nodeset v(xcore.xswitch.slow)={vdd} v(xcore.xswitch.late)=0
+.nodeset v(xcore.xswitch.q)={vdd} v(xcore.xswitch.qb)=0 v(xcore.x)={vdd-0.3} v(xcore.pd)={vdd-0.3}
+.nodeset v(xcore.z)={vdd-0.3} v(xcore.xmirror.w)={vcol} v(xcore.col)={vcol}

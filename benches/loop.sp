@@ -15,7 +15,7 @@ iinject 0 out dc 0 ac 0
 .control
 set num_threads=1
 op
-if v(xcore.direct) lt vmid
+if v(xcore.xswitch.direct) lt vmid
   echo error: the mode latch did not settle in direct mode
   quit 1
 end
