@@ -1,16 +1,17 @@
 `timescale 1ns / 1ps
 
 module channel_logic_cosim #(
-  parameter int THRESHOLD = 90
+  parameter int THRESHOLD = 90,
+  parameter int K = 4
 ) (
   input  logic [3:0]  din,
-  output logic [20:0] dout
+  output logic [22:0] dout
 );
 
   logic [18:0] count;
-  logic        direct, valid;
+  logic        direct, valid, az, rst_pd;
 
-  channel_logic logic_core (
+  channel_logic #(.K(K)) logic_core (
     .clk(din[0]),
     .rst(din[1]),
     .\edge (din[2]),
@@ -18,9 +19,11 @@ module channel_logic_cosim #(
     .threshold(19'(THRESHOLD)),
     .count(count),
     .direct(direct),
-    .valid(valid)
+    .valid(valid),
+    .az(az),
+    .rst_pd(rst_pd)
   );
 
-  assign dout = {valid, direct, count};
+  assign dout = {rst_pd, az, valid, direct, count};
 
 endmodule

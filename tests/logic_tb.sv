@@ -4,6 +4,7 @@ module logic_tb;
 
   localparam real PERIOD = 50.0;
   localparam int  THRESHOLD = 90;
+  localparam int  K = 4;
   localparam logic [18:0] FULL = '1;
 
   logic        clk = 1'b0;
@@ -12,24 +13,37 @@ module logic_tb;
   logic        edge_in = 1'b0;
   logic [18:0] threshold = THRESHOLD;
   logic [18:0] count;
-  logic        direct, valid;
+  logic        direct, valid, az, rst_pd;
 
   int  passed = 0;
   int  failed = 0;
   real fall_time;
+  real rst_last_high;
+  real az_rise, az_fall, rst_pd_rise, rst_pd_fall;
+  bit  first_clock_done = 1'b0;
   bit  first_reset_done = 1'b0;
   bit  unknown_seen = 1'b0;
+  bit  control_unknown_seen = 1'b0;
 
-  channel_logic dut (
+  channel_logic #(.K(K)) dut (
     .clk(clk), .rst(rst), .frame(frame), .\edge (edge_in),
-    .threshold(threshold), .count(count), .direct(direct), .valid(valid)
+    .threshold(threshold), .count(count), .direct(direct), .valid(valid),
+    .az(az), .rst_pd(rst_pd)
   );
 
   always #(PERIOD / 2) clk = ~clk;
 
-  always @(negedge clk)
+  always @(negedge clk) begin
     if (first_reset_done && !outputs_known())
       unknown_seen = 1'b1;
+    if (first_clock_done && (^{az, rst_pd}) === 1'bx)
+      control_unknown_seen = 1'b1;
+  end
+
+  always @(posedge az) az_rise = $realtime;
+  always @(negedge az) az_fall = $realtime;
+  always @(posedge rst_pd) rst_pd_rise = $realtime;
+  always @(negedge rst_pd) rst_pd_fall = $realtime;
 
   // checks
   // A reduction xor is used because $isunknown on a concatenation gave
@@ -56,8 +70,9 @@ module logic_tb;
   endtask
 
   // stimulus
-  // The clock edge at which rst is last sampled high is the time origin of a
-  // frame, so an edge te clock periods later is counted as floor(te) + 2.
+  // The clock edge at which rst_pd falls, K + 1 clocks after rst is last
+  // sampled high, is the time origin of a frame, so an edge te clock periods
+  // later is counted as floor(te) + 2.
   task automatic reset_frame(input int clocks, input bit clear_edge = 1'b1);
     @(posedge clk) rst <= 1'b1;
     #1;
@@ -65,7 +80,8 @@ module logic_tb;
       edge_in = 1'b0;
     repeat (clocks) @(posedge clk);
     rst <= 1'b0;
-    fall_time = $realtime;
+    rst_last_high = $realtime;
+    fall_time = rst_last_high + (K + 1) * PERIOD;
   endtask
 
   task automatic wait_until(input real clocks);
@@ -93,7 +109,12 @@ module logic_tb;
 
   initial begin
     // reset from power-up
-    repeat (3) @(posedge clk);
+    @(posedge clk);
+    #1;
+    first_clock_done = 1'b1;
+    check("power_up_control_known", (^{az, rst_pd}) !== 1'bx && az === 1'b1 && rst_pd === 1'b1,
+          $sformatf("az %b rst_pd %b after the first clock with rst high", az, rst_pd));
+    repeat (2) @(posedge clk);
     #1;
     first_reset_done = 1'b1;
     check("reset_known", outputs_known(),
@@ -101,12 +122,48 @@ module logic_tb;
     check("reset_zero", count === 0 && direct === 0 && valid === 0,
           $sformatf("count %0d direct %b valid %b", count, direct, valid));
     @(posedge clk) rst <= 1'b0;
-    fall_time = $realtime;
+    rst_last_high = $realtime;
+    fall_time = rst_last_high + (K + 1) * PERIOD;
+    repeat (K) @(posedge clk);
+    #1;
+    check("power_up_stretch", az === 1'b0 && rst_pd === 1'b1,
+          $sformatf("az %b rst_pd %b %0d clocks after the first reset", az, rst_pd, K));
+    @(posedge clk);
+    #1;
+    check("power_up_release", rst_pd === 1'b0 && rst_pd_fall == fall_time,
+          $sformatf("rst_pd %b fell at %0.1f, expected %0.1f", rst_pd, rst_pd_fall, fall_time));
 
     // first frame straight after power-up
     edge_at(1000.3, 1'b1);
     strobe_at(1100);
     check_outputs("first_frame", expected(1000.3), 1'b0);
+
+    // az follows rst by one register, rst_pd rises with it and falls K clocks later
+    reset_frame(200);
+    wait_until(0.5);
+    check("az_rise", az_rise == rst_last_high - 199 * PERIOD && rst_pd_rise == az_rise,
+          $sformatf("az rose at %0.1f, rst_pd at %0.1f, expected both at %0.1f",
+                    az_rise, rst_pd_rise, rst_last_high - 199 * PERIOD));
+    check("az_width", az_fall - az_rise == 200 * PERIOD,
+          $sformatf("az high for %0.1f ns, expected %0.1f", az_fall - az_rise, 200 * PERIOD));
+    check("rst_pd_stretch", rst_pd_fall - az_fall == K * PERIOD,
+          $sformatf("rst_pd fell %0.1f ns after az, expected %0.1f", rst_pd_fall - az_fall, K * PERIOD));
+
+    // the count starts at rst_pd's fall; an edge while only rst_pd is high is never counted
+    edge_at(100.5, 1'b1);
+    strobe_at(200);
+    check_outputs("count_from_rst_pd_fall", 19'd102, 1'b0);
+    reset_frame(200);
+    edge_at(-2.5, 1'b1);
+    strobe_at(300);
+    check_outputs("edge_during_stretch", FULL, 1'b0);
+
+    // one clock of rst still gives K + 1 clocks of rst_pd
+    reset_frame(1);
+    wait_until(0.5);
+    check("short_rst", az_fall - az_rise == PERIOD && rst_pd_fall - rst_pd_rise == (K + 1) * PERIOD,
+          $sformatf("az high for %0.1f ns, rst_pd for %0.1f ns", az_fall - az_rise,
+                    rst_pd_fall - rst_pd_rise));
 
     // normal frame
     reset_frame(4);
@@ -196,6 +253,7 @@ module logic_tb;
     check_outputs("edge_high_through_rst_then_edge", 19'd502, 1'b0);
 
     check("outputs_never_unknown", !unknown_seen, "x or z on an output after the first reset");
+    check("control_never_unknown", !control_unknown_seen, "x or z on az or rst_pd after the first clock");
 
     $display("logic_tb: %0d passed, %0d failed", passed, failed);
     if (failed != 0)

@@ -91,16 +91,19 @@ The logic (channel_logic) has these ports:
 | frame | input | frame strobe, in step with clk |
 | edge | input | comparator edge from the channel, asynchronous |
 | threshold[18:0] | input | direct-mode threshold count (90 in the benches) |
-| count[18:0] | output | clocks from the fall of rst to the first rising synchronised edge |
+| count[18:0] | output | clocks from the fall of rst_pd to the first rising synchronised edge |
 | direct | output | count below threshold, so the column current is the reading |
-| valid | output | outputs updated by the last strobe, cleared by rst |
+| valid | output | outputs updated by the last strobe, cleared by rst_pd |
+| az | output | idle-current sample to the channel, rst delayed by one clock |
+| rst_pd | output | photodiode reset to the channel's rst, rising with az and falling K clocks after it (K = 4) |
 
 ## Operation
 
 rst must stay high for at least 8 clocks (400 ns): this clears the latch, restores
-pd, lets edge fall through both level shifters and the two-flop synchroniser. The
-first reset after power-up must be at least 3 clocks wide to flush the
-synchroniser. An edge arriving te after the last clock edge with rst high gives
+pd, lets edge fall through both level shifters and the two-flop synchroniser. az and
+rst_pd are defined from the first clock edge at which rst is sampled high, and
+rst_pd falls K + 1 clocks after the last one, which also flushes the synchroniser
+after power-up. An edge arriving te after the clock edge at which rst_pd falls gives
 count = floor(te x fclk) + 2. At the strobe the logic presents the count and the
 direct flag; a strobe before any edge presents 2^19 - 1 with direct low, which
 reads as dark. In direct mode the column ADC samples col at the strobe.
