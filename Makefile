@@ -47,7 +47,7 @@ blocks: all
 	done
 
 # cpu time of each bench's nominal runs at typical, signoff's own start included
-BENCHES := pwm pwm_dim direct channel startup mirror loop fvf dark
+BENCHES := pwm pwm_dim direct channel startup hold mirror loop fvf dark
 cputime: all
 	@mkdir -p build/cputime
 	@for bench in $(BENCHES); do \

@@ -1,63 +1,76 @@
 whole channel with the logic in d_cosim, short clocked frames at typical inputs
 .param vcol=1.5
-.param tclk=50n toff=15n
 .include $ROOT/spice/channel.spice
 .include $ROOT/benches/fixture.spice
+.include $ROOT/benches/timing.spice
 vdd vdd 0 {vdd}
 vdig vdig 0 {vdig}
 
-* frame schedule in clocks: rst rise, rst fall, strobe
-*   dark   0     20    276
-*   1 nA   278   286   1766
-*   8 nA   1768  1776  2006
-*   30 nA  2008  2016  2466
-*   1 uA   2468  2476  2876
-*   10 uA  2878  2886  3286
-*   1 nA   3288  3296  4776   (after the 10 uA frame, minimum rst width of 8 clocks)
-* rst and frame move 5 ns after a rising clock edge; the light steps while rst is high
+* frame schedule in clocks: the bench's rst rises at r and falls naz clocks later, rst_pd
+* falls kstretch + 1 clocks after that, and the strobe comes w clocks after rst_pd's fall.
+* pwm frames are strobed 25 % after the nominal edge (90 fC against 72 fC), direct frames
+* tes after it. rst and frame move 5 ns after a rising clock edge; the light steps while az is high.
+.param toff=15n tlight={10*tclk}
+.param i1=0 i2=3.5n i3=7.5n i4=33n i5=1u i6=10u i7=3.5n
+.param w1=256 w2={ceil(90f/i2/tclk)} w3={ceil(90f/i3/tclk)}
++ w4={ceil((90f/i4+tes)/tclk)} w5={ceil((90f/i5+tes)/tclk)} w6={ceil((90f/i6+tes)/tclk)}
++ w7={ceil(90f/i7/tclk)}
+.param r1=-1 s1={r1+naz+kstretch+1+w1}
+.param r2={s1+2} s2={r2+naz+kstretch+1+w2}
+.param r3={s2+2} s3={r3+naz+kstretch+1+w3}
+.param r4={s3+2} s4={r4+naz+kstretch+1+w4}
+.param r5={s4+2} s5={r5+naz+kstretch+1+w5}
+.param r6={s5+2} s6={r6+naz+kstretch+1+w6}
+.param r7={s6+2} s7={r7+naz+kstretch+1+w7}
+
 vclk_in clk_s 0 pulse(0 {vdig} 10n 1n 1n 24n {tclk})
 rclk_in clk_s clk 1k
-vrst_in rst_s 0 pwl(0 {vdig}
-+ {toff+20*tclk} {vdig} {toff+20*tclk+1n} 0
-+ {toff+278*tclk} 0 {toff+278*tclk+1n} {vdig} {toff+286*tclk} {vdig} {toff+286*tclk+1n} 0
-+ {toff+1768*tclk} 0 {toff+1768*tclk+1n} {vdig} {toff+1776*tclk} {vdig} {toff+1776*tclk+1n} 0
-+ {toff+2008*tclk} 0 {toff+2008*tclk+1n} {vdig} {toff+2016*tclk} {vdig} {toff+2016*tclk+1n} 0
-+ {toff+2468*tclk} 0 {toff+2468*tclk+1n} {vdig} {toff+2476*tclk} {vdig} {toff+2476*tclk+1n} 0
-+ {toff+2878*tclk} 0 {toff+2878*tclk+1n} {vdig} {toff+2886*tclk} {vdig} {toff+2886*tclk+1n} 0
-+ {toff+3288*tclk} 0 {toff+3288*tclk+1n} {vdig} {toff+3296*tclk} {vdig} {toff+3296*tclk+1n} 0)
-rrst_in rst_s rst 1k
+vreset_in reset_s 0 pwl(0 {vdig}
++ {toff+(r1+naz)*tclk} {vdig} {toff+(r1+naz)*tclk+1n} 0
++ {toff+r2*tclk} 0 {toff+r2*tclk+1n} {vdig} {toff+(r2+naz)*tclk} {vdig} {toff+(r2+naz)*tclk+1n} 0
++ {toff+r3*tclk} 0 {toff+r3*tclk+1n} {vdig} {toff+(r3+naz)*tclk} {vdig} {toff+(r3+naz)*tclk+1n} 0
++ {toff+r4*tclk} 0 {toff+r4*tclk+1n} {vdig} {toff+(r4+naz)*tclk} {vdig} {toff+(r4+naz)*tclk+1n} 0
++ {toff+r5*tclk} 0 {toff+r5*tclk+1n} {vdig} {toff+(r5+naz)*tclk} {vdig} {toff+(r5+naz)*tclk+1n} 0
++ {toff+r6*tclk} 0 {toff+r6*tclk+1n} {vdig} {toff+(r6+naz)*tclk} {vdig} {toff+(r6+naz)*tclk+1n} 0
++ {toff+r7*tclk} 0 {toff+r7*tclk+1n} {vdig} {toff+(r7+naz)*tclk} {vdig} {toff+(r7+naz)*tclk+1n} 0)
+rreset_in reset_s reset 1k
 vframe_in frame_s 0 pwl(0 0
-+ {toff+276*tclk} 0 {toff+276*tclk+1n} {vdig} {toff+277*tclk} {vdig} {toff+277*tclk+1n} 0
-+ {toff+1766*tclk} 0 {toff+1766*tclk+1n} {vdig} {toff+1767*tclk} {vdig} {toff+1767*tclk+1n} 0
-+ {toff+2006*tclk} 0 {toff+2006*tclk+1n} {vdig} {toff+2007*tclk} {vdig} {toff+2007*tclk+1n} 0
-+ {toff+2466*tclk} 0 {toff+2466*tclk+1n} {vdig} {toff+2467*tclk} {vdig} {toff+2467*tclk+1n} 0
-+ {toff+2876*tclk} 0 {toff+2876*tclk+1n} {vdig} {toff+2877*tclk} {vdig} {toff+2877*tclk+1n} 0
-+ {toff+3286*tclk} 0 {toff+3286*tclk+1n} {vdig} {toff+3287*tclk} {vdig} {toff+3287*tclk+1n} 0
-+ {toff+4776*tclk} 0 {toff+4776*tclk+1n} {vdig} {toff+4777*tclk} {vdig} {toff+4777*tclk+1n} 0)
++ {toff+s1*tclk} 0 {toff+s1*tclk+1n} {vdig} {toff+(s1+1)*tclk} {vdig} {toff+(s1+1)*tclk+1n} 0
++ {toff+s2*tclk} 0 {toff+s2*tclk+1n} {vdig} {toff+(s2+1)*tclk} {vdig} {toff+(s2+1)*tclk+1n} 0
++ {toff+s3*tclk} 0 {toff+s3*tclk+1n} {vdig} {toff+(s3+1)*tclk} {vdig} {toff+(s3+1)*tclk+1n} 0
++ {toff+s4*tclk} 0 {toff+s4*tclk+1n} {vdig} {toff+(s4+1)*tclk} {vdig} {toff+(s4+1)*tclk+1n} 0
++ {toff+s5*tclk} 0 {toff+s5*tclk+1n} {vdig} {toff+(s5+1)*tclk} {vdig} {toff+(s5+1)*tclk+1n} 0
++ {toff+s6*tclk} 0 {toff+s6*tclk+1n} {vdig} {toff+(s6+1)*tclk} {vdig} {toff+(s6+1)*tclk+1n} 0
++ {toff+s7*tclk} 0 {toff+s7*tclk+1n} {vdig} {toff+(s7+1)*tclk} {vdig} {toff+(s7+1)*tclk+1n} 0)
 rframe_in frame_s frame 1k
-iph pd 0 pwl(0 0
-+ {toff+279*tclk} 0 {toff+279*tclk+10n} 1n
-+ {toff+1769*tclk} 1n {toff+1769*tclk+10n} 8n
-+ {toff+2009*tclk} 8n {toff+2009*tclk+10n} 30n
-+ {toff+2469*tclk} 30n {toff+2469*tclk+10n} 1u
-+ {toff+2879*tclk} 1u {toff+2879*tclk+10n} 10u
-+ {toff+3289*tclk} 10u {toff+3289*tclk+10n} 1n)
+iph pd 0 pwl(0 {i1}
++ {toff+r2*tclk+tlight} {i1} {toff+r2*tclk+tlight+10n} {i2}
++ {toff+r3*tclk+tlight} {i2} {toff+r3*tclk+tlight+10n} {i3}
++ {toff+r4*tclk+tlight} {i3} {toff+r4*tclk+tlight+10n} {i4}
++ {toff+r5*tclk+tlight} {i4} {toff+r5*tclk+tlight+10n} {i5}
++ {toff+r6*tclk+tlight} {i5} {toff+r6*tclk+tlight+10n} {i6}
++ {toff+r7*tclk+tlight} {i6} {toff+r7*tclk+tlight+10n} {i7})
 
-* logic: edge, clock, reset and strobe in, count and flags out
+* logic: edge, clock, reset and strobe in; count, flags, az and rst_pd out
 .model to_digital adc_bridge in_low={vdig/2} in_high={vdig/2}
 .model to_analog dac_bridge out_low=0 out_high={vdig} t_rise=1n t_fall=1n
 .model logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/channel_logic_cosim.vvp"]
-abridge_in [clk rst edge frame] [clk_d rst_d edge_d frame_d] to_digital
-alogic [frame_d edge_d rst_d clk_d]
-+ [valid_d direct_d c18_d c17_d c16_d c15_d c14_d c13_d c12_d c11_d c10_d
+abridge_in [clk reset edge frame] [clk_d reset_d edge_d frame_d] to_digital
+alogic [frame_d edge_d reset_d clk_d]
++ [rst_pd_d az_d valid_d direct_d c18_d c17_d c16_d c15_d c14_d c13_d c12_d c11_d c10_d
 +  c9_d c8_d c7_d c6_d c5_d c4_d c3_d c2_d c1_d c0_d] logic
 abridge_out [valid_d direct_d c18_d c17_d c16_d c15_d c14_d c13_d c12_d c11_d
 + c10_d c9_d c8_d c7_d c6_d c5_d c4_d c3_d c2_d c1_d c0_d]
 + [valid direct c18 c17 c16 c15 c14 c13 c12 c11 c10 c9 c8 c7 c6 c5 c4 c3 c2
 + c1 c0] to_analog
 cclk clk 0 5f
-crst rst 0 5f
+creset reset 0 5f
 cframe frame 0 5f
+
+* az and rst_pd into the channel as in the plain decks
+abridge_control [az_d rst_pd_d] [az_s rst_s] to_analog
+raz_in az_s az 1k
+rrst_in rst_s rst 1k
 
 * the count as one value, for reading only
 bcount count 0 v = u(v(c0)-0.6) + 2*u(v(c1)-0.6) + 4*u(v(c2)-0.6)
@@ -68,26 +81,105 @@ bcount count 0 v = u(v(c0)-0.6) + 2*u(v(c1)-0.6) + 4*u(v(c2)-0.6)
 + + 65536*u(v(c16)-0.6) + 131072*u(v(c17)-0.6) + 262144*u(v(c18)-0.6)
 
 .options method=gear reltol=1e-4
+.csparam offset={toff}
+.csparam clock={tclk}
+.csparam edge_to_strobe={tes}
+.csparam window={twin}
+.csparam vmid_dig={vdig/2}
+.csparam reset_clocks={naz+kstretch+1}
+.csparam c1={i1}
+.csparam c2={i2}
+.csparam c3={i3}
+.csparam c4={i4}
+.csparam c5={i5}
+.csparam c6={i6}
+.csparam c7={i7}
+.csparam rise1={r1}
+.csparam rise2={r2}
+.csparam rise3={r3}
+.csparam rise4={r4}
+.csparam rise5={r5}
+.csparam rise6={r6}
+.csparam rise7={r7}
+.csparam strobe1={s1}
+.csparam strobe2={s2}
+.csparam strobe3={s3}
+.csparam strobe4={s4}
+.csparam strobe5={s5}
+.csparam strobe6={s6}
+.csparam strobe7={s7}
 .control
 set num_threads=1
-save count direct valid i(vcol_src) v(edge) v(pd)
-tran 1n 239u 0 10n
-compose currents values 0 1n 8n 30n 1u 10u 1n
-compose strobes values 276 1766 2006 2466 2876 3286 4776
+save count direct valid i(vcol_src) v(edge) v(pd) v(rst) v(vrst)
+let tstop = offset + (strobe7 + 4) * clock
+tran 1n $&tstop 0 10n
+compose currents values $&c1 $&c2 $&c3 $&c4 $&c5 $&c6 $&c7
+compose rises values $&rise1 $&rise2 $&rise3 $&rise4 $&rise5 $&rise6 $&rise7
+compose strobes values $&strobe1 $&strobe2 $&strobe3 $&strobe4 $&strobe5 $&strobe6 $&strobe7
 let frame_index = 0
 while frame_index lt 7
   let current = currents[frame_index]
-  let t_read = 15n + (strobes[frame_index] + 2) * 50n
-  let t_from = 15n + (strobes[frame_index] - 100) * 50n
-  let t_to = 15n + strobes[frame_index] * 50n
+  let t_rise = offset + rises[frame_index] * clock
+  if t_rise lt 0
+    let t_rise = 0
+  end
+  let t_strobe = offset + strobes[frame_index] * clock
+  let t_read = t_strobe + 2 * clock
   meas tran count_read find v(count) at=$&t_read
   meas tran direct_read find v(direct) at=$&t_read
   meas tran valid_read find v(valid) at=$&t_read
-  meas tran icol_read avg i(vcol_src) from=$&t_from to=$&t_to
-  let direct_bit = direct_read gt 0.6
-  let valid_bit = valid_read gt 0.6
+  let direct_bit = direct_read gt vmid_dig
+  let valid_bit = valid_read gt vmid_dig
+
+  * the edge counts only after rst_pd's release; a direct frame is strobed at least tes after it
+  let t_release = -1
+  meas tran t_release when v(rst)=$&vmid_dig fall=1 from=$&t_rise
+  if t_release lt 0 or t_release gt t_strobe
+    echo error: rst_pd did not fall before the strobe of frame $&frame_index
+    quit 1
+  end
+  if current gt 0
+    let t_edge = -1
+    meas tran t_edge when v(edge)=$&vmid_dig rise=1 from=$&t_release
+    if t_edge lt 0 or t_edge gt t_strobe
+      echo error: no comparator edge between the release and the strobe of frame $&frame_index
+      quit 1
+    end
+    if direct_bit and t_strobe - t_edge lt edge_to_strobe
+      echo error: frame $&frame_index is strobed less than tes after its edge
+      quit 1
+    end
+  end
+
+  let t_from = t_strobe - window
+  let icol_read = 1
+  meas tran icol_read avg i(vcol_src) from=$&t_from to=$&t_strobe
+  if icol_read gt 0.5
+    echo error: no column reading in frame $&frame_index
+    quit 1
+  end
   echo record frame $&current $&count_read $&direct_bit $&icol_read $&valid_bit
   let frame_index = frame_index + 1
 end
+
+* vrst through the reset after the 10 uA frame, against its level just before
+let t_rise = offset + rise7 * clock
+let t_before = t_rise - 100n
+let t_end = offset + (rise7 + reset_clocks + 1) * clock
+let vrst_before = -1
+let vrst_high = -1
+let vrst_low = -1
+meas tran vrst_before avg v(vrst) from=$&t_before to=$&t_rise
+meas tran vrst_high max v(vrst) from=$&t_rise to=$&t_end
+meas tran vrst_low min v(vrst) from=$&t_rise to=$&t_end
+if vrst_before lt 0 or vrst_high lt 0 or vrst_low lt 0
+  echo error: no vrst level at the reset after the 10 uA frame
+  quit 1
+end
+let vrst_excursion = vrst_high - vrst_before
+if vrst_before - vrst_low gt vrst_excursion
+  let vrst_excursion = vrst_before - vrst_low
+end
+print vrst_excursion
 .endc
 .end

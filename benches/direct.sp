@@ -2,17 +2,19 @@ direct-mode reading of the whole channel, 8 nA to 10 uA
 .param iph=1u vcol=1.5 lowend=0
 .include $ROOT/spice/channel.spice
 .include $ROOT/benches/fixture.spice
+.include $ROOT/benches/timing.spice
+.include $ROOT/benches/reset_drive.spice
 vdd vdd 0 {vdd}
 vdig vdig 0 {vdig}
 iph pd 0 {iph}
 
-vrst_in rst_s 0 pwl(0 {vdig} 1u {vdig} 1.001u 0)
-rrst_in rst_s rst 1k
-
-* the column current is read 15 to 20 us after the comparator edge
 .options method=gear reltol=1e-4 abstol=1e-14 chgtol=1e-17
 .csparam vcol_now={vcol}
 .csparam lowend_run={lowend}
+.csparam release={trelease}
+.csparam edge_to_strobe={tes}
+.csparam window={twin}
+.csparam vmid={vdig/2}
 .control
 set num_threads=1
 * the low end alone, for the mismatch run
@@ -21,19 +23,45 @@ if lowend_run gt 0.5
 else
   compose currents values 8n 20n 100n 1u 10u
 end
+let pd_min = 10
 let index = 0
 while index lt length(currents)
   let iph_value = currents[index]
   alterparam iph = $&iph_value
   reset
-  let tstop = 21.2u + 1.6 * 72f / iph_value
+  let tstop = release + 0.2u + 1.6 * 72f / iph_value + edge_to_strobe
   tran 5n $&tstop 0 5n
-  meas tran t_edge when v(edge)=0.6 rise=1
-  let t_from = t_edge + 15u
-  let t_to = t_edge + 20u
+
+  let t_start = -1
+  meas tran t_start when v(rst)=$&vmid fall=1
+  if t_start lt 0
+    echo error: rst never fell at $&iph_value A
+    quit 1
+  end
+  let t_edge = -1
+  meas tran t_edge when v(edge)=$&vmid rise=1 from=$&t_start
+  if t_edge lt 0
+    echo error: no comparator edge after the release at $&iph_value A
+    quit 1
+  end
+
+  * column read at the strobe, edge_to_strobe after the edge
+  let t_to = t_edge + edge_to_strobe
+  let t_from = t_to - window
+  let icol = 1
   meas tran icol avg i(vcol_src) from=$&t_from to=$&t_to
+  let pd_low = 10
+  meas tran pd_low min v(pd) from=$&t_edge to=$&t_to
+  if icol gt 0.5 or pd_low gt 9
+    echo error: no column reading at $&iph_value A
+    quit 1
+  end
+  if pd_low lt pd_min
+    let pd_min = pd_low
+  end
   echo record direct $&iph_value $&vcol_now $&icol
   let index = index + 1
 end
+print pd_min
 .endc
 .end

@@ -17,5 +17,5 @@ vcol_src col_s 0 {vcol}
 rcol_src col_s col 5k
 ccol col 0 {ccol}
 
-xch vdd vdig 0 pd vrst vref ibias col rst edge channel
+xch vdd vdig 0 pd vrst vref ibias col rst az edge channel
 cedge edge 0 5f

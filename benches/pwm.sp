@@ -1,37 +1,63 @@
 pwm reading of the whole channel without the clock, 20 pA to 30 nA
-.param iph=1n vcol=1.5
+.param iph=1n vcol=1.5 mismatch=0
 .include $ROOT/spice/channel.spice
 .include $ROOT/benches/fixture.spice
+.include $ROOT/benches/timing.spice
+.include $ROOT/benches/reset_drive.spice
 vdd vdd 0 {vdd}
 vdig vdig 0 {vdig}
 iph pd 0 {iph}
 
-* reset released at 1 us
-vrst_in rst_s 0 pwl(0 {vdig} 1u {vdig} 1.001u 0)
-rrst_in rst_s rst 1k
-
 .options method=gear reltol=1e-4 abstol=1e-14 chgtol=1e-17
+.csparam mismatch_run={mismatch}
+.csparam release={trelease}
 .csparam vmid={vdd/2}
+.csparam vmid_dig={vdig/2}
 .control
 set num_threads=1
-foreach current 20p 50p 100p 300p 1n 3n 8n 15n 30n
-  alterparam iph = $current
+* both ends and the handover alone, for the mismatch run
+if mismatch_run gt 0.5
+  compose currents values 20p 1n 30n
+else
+  compose currents values 20p 50p 100p 300p 1n 3n 8n 15n 30n
+end
+let index = 0
+while index lt length(currents)
+  let iph_value = currents[index]
+  alterparam iph = $&iph_value
   reset
-  let iph_value = $current
-  let tstop = 1.2u + 1.6 * 72f / $current
-  let tmax = tstop / 4000
+  let tstop = release + 0.2u + 1.6 * 72f / iph_value
+  let tmax = (1.2u + 1.6 * 72f / iph_value) / 4000
   if tmax gt 200n
     let tmax = 200n
   end
   tran $&tmax $&tstop 0 $&tmax
-  meas tran t_start when v(rst)=0.6 fall=1
-  meas tran t_edge when v(edge)=0.6 rise=1
+
+  let t_start = -1
+  meas tran t_start when v(rst)=$&vmid_dig fall=1
+  if t_start lt 0
+    echo error: rst never fell at $&iph_value A
+    quit 1
+  end
+  let t_edge = -1
+  meas tran t_edge when v(edge)=$&vmid_dig rise=1 from=$&t_start
+  if t_edge lt 0
+    echo error: no comparator edge after the release at $&iph_value A
+    quit 1
+  end
   echo record pwm $&iph_value $&t_start $&t_edge
+  let index = index + 1
 end
 
 * comparator delay on the 30 nA ramp, from pd at vref to out at mid supply
-meas tran t_cross when v(pd)=v(vref) fall=1
-meas tran t_out when v(xch.out)=$&vmid rise=1
+let t_cross = -1
+meas tran t_cross when v(pd)=v(vref) fall=1 from=$&t_start
+let t_out = -1
+meas tran t_out when v(xch.out)=$&vmid rise=1 from=$&t_cross
+if t_cross lt 0 or t_out lt 0
+  echo error: no comparator delay on the 30 nA ramp
+  quit 1
+end
 let td_ns = (t_out - t_cross) * 1e9
 print td_ns
 .endc

@@ -2,19 +2,31 @@ pwm reading at 5 pA, the stretch of the dim end
 .param iph=5p vcol=1.5
 .include $ROOT/spice/channel.spice
 .include $ROOT/benches/fixture.spice
+.include $ROOT/benches/timing.spice
+.include $ROOT/benches/reset_drive.spice
 vdd vdd 0 {vdd}
 vdig vdig 0 {vdig}
 iph pd 0 {iph}
 
-vrst_in rst_s 0 pwl(0 {vdig} 1u {vdig} 1.001u 0)
-rrst_in rst_s rst 1k
-
 .options method=gear reltol=1e-4 abstol=1e-14 chgtol=1e-17
+.csparam release={trelease}
+.csparam vmid_dig={vdig/2}
 .control
 set num_threads=1
-tran 200n 22m 0 200n
-meas tran t_start when v(rst)=0.6 fall=1
-meas tran t_edge when v(edge)=0.6 rise=1
+let tstop = release + 22m
+tran 200n $&tstop 0 200n
+let t_start = -1
+meas tran t_start when v(rst)=$&vmid_dig fall=1
+if t_start lt 0
+  echo error: rst never fell
+  quit 1
+end
+let t_edge = -1
+meas tran t_edge when v(edge)=$&vmid_dig rise=1 from=$&t_start
+if t_edge lt 0
+  echo error: no comparator edge after the release
+  quit 1
+end
 echo record pwm 5e-12 $&t_start $&t_edge
 .endc
 .end

@@ -1,5 +1,6 @@
 # figures of a reading bench from the record lines of its ngspice log
-# usage: tclsh scripts/bench_post.tcl pwm|direct|channel ?-table? ?-constants FILE? ?RUNLOG?
+# usage: tclsh scripts/bench_post.tcl pwm|direct|startup|channel ?-table? ?-constants FILE?
+#            ?-threshold COUNT? ?RUNLOG?
 #        tclsh scripts/bench_post.tcl spread ?-constants FILE? RUNLOG...
 source [file join [file dirname [info script]] reading.tcl]
 
@@ -85,10 +86,40 @@ proc frame_reading {frame constants} {
         [dict get $constants b_pwm] $period]]
 }
 
-proc channel_figures {lines constants table} {
+# the threshold the cosim model was built with, unless given
+proc load_threshold {file} {
+    if {[catch {open $file r} channel]} {
+        fail "cannot read the logic's threshold from $file"
+    }
+    set text [string trim [read $channel]]
+    close $channel
+    return [parse_threshold $text $file]
+}
+
+proc parse_threshold {text where} {
+    if {![string is digit -strict $text] || $text == 0} {
+        fail "$where: threshold '$text' is not a positive count"
+    }
+    return [expr {int($text)}]
+}
+
+# counts between the frame's count and the threshold, positive on the right side of it;
+# frames inside the handover range and dark frames have none
+proc threshold_margin {iph count threshold} {
+    if {$iph <= 0 || ($iph >= 8e-9 && $iph <= 30e-9)} {
+        return {}
+    }
+    if {$iph < 8e-9} {
+        return [expr {int($count) - $threshold}]
+    }
+    return [expr {$threshold - int($count)}]
+}
+
+proc channel_figures {lines constants threshold table} {
     set worst 0.0
     set flags_wrong 0
     set dark_count {}
+    set margins {}
     set number 0
     foreach line $lines {
         incr number
@@ -102,6 +133,10 @@ proc channel_figures {lines constants table} {
             incr flags_wrong
         }
         lassign [frame_reading $frame $constants] mode value
+        set margin [threshold_margin $iph [dict get $frame count] $threshold]
+        if {$margin ne ""} {
+            lappend margins $margin
+        }
         if {$iph == 0} {
             if {$dark_count eq ""} {
                 set dark_count [dict get $frame count]
@@ -112,14 +147,20 @@ proc channel_figures {lines constants table} {
             set worst [expr {max($worst, $ratio)}]
         }
         if {$table} {
-            puts [format "%-10s count %7d  %-6s  icol %11.4e A  reading %11.4e A  error/bound %s" \
-                [format %.3g $iph] [expr {int([dict get $frame count])}] $mode \
-                [dict get $frame icol] $value \
+            puts [format "%-10s count %7d  margin %6s  %-6s  icol %11.4e A  reading %11.4e A  error/bound %s" \
+                [format %.3g $iph] [expr {int([dict get $frame count])}] \
+                [expr {$margin eq "" ? "-" : $margin}] $mode [dict get $frame icol] $value \
                 [expr {$ratio eq "-" ? "-" : [format %.3f $ratio]}]]
         }
     }
     puts "error_of_bound = $worst"
     puts "flag_wrong = $flags_wrong"
+    if {[llength $margins] == 0} {
+        fail "no frame outside the handover range among the records"
+    }
+    foreach margin $margins {
+        puts "threshold_margin = $margin"
+    }
     if {$dark_count eq ""} {
         fail "no dark frame among the records"
     }
@@ -173,6 +214,11 @@ if {[set index [lsearch -exact $arguments -constants]] >= 0} {
     set constants_file [lindex $arguments [expr {$index + 1}]]
     set arguments [lreplace $arguments $index [expr {$index + 1}]]
 }
+set threshold {}
+if {[set index [lsearch -exact $arguments -threshold]] >= 0} {
+    set threshold [parse_threshold [lindex $arguments [expr {$index + 1}]] -threshold]
+    set arguments [lreplace $arguments $index [expr {$index + 1}]]
+}
 if {$kind eq "spread"} {
     if {[llength $arguments] == 0} {
         fail "spread needs at least one run log"
@@ -187,7 +233,7 @@ if {[llength $arguments] > 1} {
 } elseif {[info exists env(SIGNOFF_DIR)]} {
     set log [file join $env(SIGNOFF_DIR) run.log]
 } else {
-    fail "usage: tclsh scripts/bench_post.tcl pwm|direct|channel ?-table? ?-constants FILE? ?RUNLOG?"
+    fail "usage: tclsh scripts/bench_post.tcl pwm|direct|startup|channel ?-table? ?-constants FILE? ?-threshold COUNT? ?RUNLOG?"
 }
 
 set constants [load_constants $constants_file]
@@ -213,8 +259,21 @@ switch -- $kind {
             puts "error_pct = $worst_pct"
         }
     }
+    startup {
+        set records [strict_records $lines]
+        foreach kind {pwm direct} {
+            if {[llength [reading::select $records $kind]] == 0} {
+                fail "$log: no $kind first frame"
+            }
+        }
+        lassign [reading::error_of_bound $records $constants] worst
+        puts "error_of_bound = $worst"
+    }
     channel {
-        channel_figures $lines $constants $table
+        if {$threshold eq ""} {
+            set threshold [load_threshold [file join $root build cosim threshold]]
+        }
+        channel_figures $lines $constants $threshold $table
     }
     default {
         fail "unknown bench kind '$kind'"

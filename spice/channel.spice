@@ -1,5 +1,5 @@
 * wide-dynamic-range pixel channel: the five leaves wired
-.subckt channel vdd vdig vss pd vrst vref ibias col rst edge
+.subckt channel vdd vdig vss pd vrst vref ibias col rst az edge
 xreset pd vrst rst_hv vdd vss pd_reset
 xamp inp inn out direct direct_b nbias vdd vss amp
 xfvf x y ibias nbias ncas vdd vss fvf
@@ -23,4 +23,5 @@ cw_rst_hv rst_hv vss 5f
 cw_direct direct vss 8f
 cw_direct_b direct_b vss 8f
 cw_edge edge vss 5f
+cw_az az vss 5f
 .ends channel

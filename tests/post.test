@@ -7,11 +7,19 @@ proc case {name} {
     return [file join $::root tests cases $name]
 }
 
-# runs the post script on a case log with the ideal constants; returns status and output
-proc post {kind log} {
+# runs the post script on a case log with the ideal constants and a threshold of 90;
+# returns status and output
+proc post {kind log args} {
+    if {[llength $args] == 0} {
+        set args {-threshold 90}
+    }
     set status [catch {exec tclsh [file join $::root scripts bench_post.tcl] $kind \
-        -constants [case post_constants.tcl] [case $log] 2>@1} output]
+        -constants [case post_constants.tcl] {*}$args [case $log] 2>@1} output]
     return [list $status $output]
+}
+
+proc figures {output name} {
+    return [regexp -all -inline -line -- "^$name = \\S+\$" $output]
 }
 
 proc figure {output name} {
@@ -61,6 +69,22 @@ test post-direct-bound "10 uA read 3 % high is the worst, 0.6 of its bound, abov
     list $status [near [figure $output error_of_bound] 0.6 1e-4]
 } -result {0 1}
 
+# startup
+
+test post-startup-worst "a 1 nA pwm frame read 10 % high outweighs a 1 uA direct frame 3 % high" -body {
+    lassign [post startup post_startup.log] status output
+    list $status [near [figure $output error_of_bound] 2.0 1e-4]
+} -result {0 1}
+
+test post-startup-order "direct first and worse: 8 % high at 1 uA against 2 % at 1 nA" -body {
+    lassign [post startup post_startup_reversed.log] status output
+    list $status [near [figure $output error_of_bound] 1.6 1e-4]
+} -result {0 1}
+
+test post-startup-no-pwm "a startup run without its pwm first frame fails" -body {
+    lindex [post startup post_startup_no_pwm.log] 0
+} -result 1
+
 # channel
 
 test post-channel-figures "direct 30 nA read 1 nA high is 2/3 of its bound; the dark count is kept" -body {
@@ -73,6 +97,30 @@ test post-channel-flags "a dim frame flagged direct and a bright one flagged pwm
     lassign [post channel post_channel_flags.log] status output
     list $status [figure $output flag_wrong]
 } -result {0 2}
+
+test post-channel-margins "margins to 90: 1 nA at 1442 is 1352 above, 1 uA at 3 is 87 below; 30 nA has none" -body {
+    lassign [post channel post_channel.log] status output
+    list $status [figures $output threshold_margin]
+} -result {0 {{threshold_margin = 1352} {threshold_margin = 87}}}
+
+test post-channel-margins-wrong-side "a 1 nA count of 40 and a 1 uA count of 1442 give negative margins" -body {
+    lassign [post channel post_channel_flags.log] status output
+    list $status [figures $output threshold_margin]
+} -result {0 {{threshold_margin = -50} {threshold_margin = -1352}}}
+
+test post-channel-threshold "the margins follow the threshold given" -body {
+    lassign [post channel post_channel.log -threshold 100] status output
+    list $status [figures $output threshold_margin]
+} -result {0 {{threshold_margin = 1342} {threshold_margin = 97}}}
+
+test post-channel-threshold-garbled "a threshold that is not a positive count fails" -body {
+    list [lindex [post channel post_channel.log -threshold 9x] 0] \
+        [lindex [post channel post_channel.log -threshold 0] 0]
+} -result {1 1}
+
+test post-channel-no-margin "a run with no frame outside the handover range fails" -body {
+    lindex [post channel post_channel_no_margin.log] 0
+} -result 1
 
 test post-channel-invalid "a frame read while valid is low fails" -body {
     lindex [post channel post_channel_invalid.log] 0
