@@ -6,10 +6,11 @@ whole channel with the logic in d_cosim, short clocked frames at typical inputs
 vdd vdd 0 {vdd}
 vdig vdig 0 {vdig}
 
-* frame schedule in clocks: the bench's rst rises at r and falls naz clocks later, rst_pd
-* falls kstretch + 1 clocks after that, and the strobe comes w clocks after rst_pd's fall.
-* pwm frames are strobed 25 % after the nominal edge (90 fC against 72 fC), direct frames
-* tes after it. rst and frame move 5 ns after a rising clock edge; the light steps while az is high.
+* frame schedule in clocks: the bench's rst rises at r (from power-up in the dark frame) and
+* falls naz clocks later, rst_pd falls kstretch + 1 clocks after that, and the strobe comes
+* w clocks after rst_pd's fall. pwm frames are strobed 25 % after the nominal edge (90 fC
+* against 72 fC), direct frames tes after it. rst and frame move 5 ns after a rising clock
+* edge; the light steps while az is high.
 .param toff=15n tlight={10*tclk}
 .param i1=0 i2=3.5n i3=7.5n i4=33n i5=1u i6=10u i7=3.5n
 .param w1=256 w2={ceil(90f/i2/tclk)} w3={ceil(90f/i3/tclk)}

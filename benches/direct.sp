@@ -44,14 +44,22 @@ while index lt length(currents)
     echo error: no comparator edge after the release at $&iph_value A
     quit 1
   end
+  let t_cross = -1
+  meas tran t_cross when v(pd)=v(vref) fall=1 from=$&t_start to=$&t_edge
+  if t_cross lt 0
+    echo error: pd never crossed vref before the edge at $&iph_value A
+    quit 1
+  end
 
   * column read at the strobe, edge_to_strobe after the edge
   let t_to = t_edge + edge_to_strobe
   let t_from = t_to - window
   let icol = 1
   meas tran icol avg i(vcol_src) from=$&t_from to=$&t_to
+  * pd's undershoot is taken from its crossing of vref, since it can begin before edge
+  * reaches the logic
   let pd_low = 10
-  meas tran pd_low min v(pd) from=$&t_edge to=$&t_to
+  meas tran pd_low min v(pd) from=$&t_cross to=$&t_to
   if icol gt 0.5 or pd_low gt 9
     echo error: no column reading at $&iph_value A
     quit 1
