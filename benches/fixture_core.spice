@@ -14,7 +14,6 @@ rcol_src col_s col 5k
 ccol col 0 {ccol}
 vrst_in rst 0 0
 vaz_in az 0 0
-cw_az az 0 5f
 
 xreset pd vrst rst_hv vdd 0 pd_reset
 xamp inp inn out direct direct_b nbias vdd 0 amp
