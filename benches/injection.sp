@@ -2,6 +2,9 @@ reset charge injection into pd of the whole channel, in the dark
 .param vcol=1.5
 .include $ROOT/spice/channel.spice
 .include $ROOT/benches/fixture.spice
+
+* az held low, the sample stays as the operating point leaves it
+vaz_in az 0 0
 vdd vdd 0 {vdd}
 vdig vdig 0 {vdig}
 
