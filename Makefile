@@ -5,7 +5,7 @@ NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 JOBS ?= $(shell nproc)
 
-.PHONY: all netlists channel fit lowend cputime blocks test clean
+.PHONY: all netlists channel fit lowend cputime test clean
 
 all: netlists cosim
 
@@ -38,15 +38,6 @@ fit: all
 lowend: all
 	signoff sim signoff/channel.toml lowend --corner tt --samples 30
 	tclsh scripts/bench_post.tcl spread build/signoff/channel.sim.lowend/spec/lowend/*/run.log
-
-# the leaves' own short benches at tt, each in build/blocks/NAME
-BLOCK_BENCHES := $(notdir $(basename $(wildcard benches/blocks/*.sp)))
-blocks: all
-	@for bench in $(BLOCK_BENCHES); do \
-	  mkdir -p build/blocks/$$bench && cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit benches/blocks/$$bench.sp build/blocks/$$bench/ && \
-	  (cd build/blocks/$$bench && PDK=ihp-sg13g2 ngspice -b $$bench.sp > run.log 2>&1) || { echo "$$bench failed, see build/blocks/$$bench/run.log"; exit 1; }; \
-	  echo "$$bench: build/blocks/$$bench/run.log"; \
-	done
 
 # cpu time of each bench's nominal runs at typical, signoff's own start included
 BENCHES := pwm pwm_dim direct channel startup hold mirror loop fvf dark

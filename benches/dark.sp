@@ -8,7 +8,7 @@ vdig vdig 0 {vdig}
 
 * two short frames, each with its az phase; power is taken while the second integrates
 .param tdark=20u tframe={trelease+tdark}
-vaz_in az_s 0 pwl(0 {vdig} {taz} {vdig} {taz+1n} 0
+vaz_in az_s 0 pwl(0 0 {tstart} 0 {tstart+1n} {vdig} {taz} {vdig} {taz+1n} 0
 + {tframe} 0 {tframe+1n} {vdig} {tframe+taz} {vdig} {tframe+taz+1n} 0)
 raz_in az_s az 1k
 vrst_in rst_s 0 pwl(0 {vdig} {trelease} {vdig} {trelease+1n} 0

@@ -19,3 +19,7 @@ ccol col 0 {ccol}
 
 xch vdd vdig 0 pd vrst vref ibias col rst az edge channel
 cedge edge 0 5f
+
+* the hold node of the idle-current sample has no dc path outside az, so the
+* operating point holds it near the sink's gate level until the transient starts
+.ic v(xch.xmirror.hold)=0.7

@@ -13,16 +13,18 @@ vcol_src col_s 0 {vcol}
 rcol_src col_s col 5k
 ccol col 0 {ccol}
 vrst_in rst 0 0
-vaz_in az 0 0
+vaz_in az 0 {vdig}
 
-xreset pd vrst rst_sw vdd 0 pd_reset
+xreset pd vrst pd_well rst_sw vdd 0 pd_reset
 xamp inp inn out reg_on reg_b nbias vdd 0 amp
 xfvf x y_fvf ibias nbias ncas vdd 0 fvf
-* the hold node has no dc path in direct mode, so the loop benches tie it to nbias
-* through its own pre-charge switch, as at the start of az
-xmirror x y_mirror z reg col nbias ncas sample sample_b vdd connect connect_b vdd 0 mirror
-xswitch pd x z vref inp inn out rst az rst_sw reg_on reg_b sample sample_b charge_unused connect connect_b
-+ edge ibias nbias ncas vdd vdig 0 mode_switch
+* az is held high, so that the amplifier regulates whatever state newton gives the
+* mode latch, and the mirror's switches are set to the reading state from bench
+* levels: sample open, column switch closed, and the hold node, which has no dc
+* path in direct mode, tied to nbias through its own pre-charge switch
+xmirror x y_mirror z reg col nbias ncas 0 vdd vdd vdd 0 vdd 0 mirror
+xswitch pd x z vref vrst pd_well inp inn out rst az rst_sw reg_on reg_b sample_unused sample_b_unused
++ charge_unused connect_unused connect_b_unused edge nbias ncas vdd vdig 0 mode_switch
 
 * wire loads as in the channel
 cw_pd pd 0 2f
@@ -40,11 +42,13 @@ cw_reg reg_on 0 8f
 cw_reg_b reg_b 0 8f
 .ends core
 
-* starting guesses for the bias line, the bias detector, the az timing and the
-* mode latch in direct mode, which
-* newton otherwise loses between their two stable states
-.nodeset v(xcore.ibias)=0.75 v(xcore.nbias)=0.75 v(xcore.ncas)=0.9
-.nodeset v(xcore.xswitch.nok)=0 v(xcore.xswitch.vsw)=1.6
-.nodeset v(xcore.xswitch.slow)={vdd} v(xcore.xswitch.late)=0
-.nodeset v(xcore.xswitch.q)={vdd} v(xcore.xswitch.qb)=0 v(xcore.x)={vdd-0.3} v(xcore.pd)={vdd-0.3}
+* starting guesses for the bias line, the hold node, the az timing and the mode
+* latch in direct mode, which newton otherwise loses
+.param nbstart={vdd > 3.45 ? 0.64 : vdd < 3.15 ? 0.79 : 0.73}
+.nodeset v(xcore.ibias)={nbstart} v(xcore.nbias)={nbstart} v(xcore.ncas)={nbstart+0.17}
+.nodeset v(xcore.xmirror.hold)={nbstart} v(xcore.xmirror.sink_mid)=0.3
+.nodeset v(xcore.xswitch.vsw)=1.6
+.nodeset v(xcore.xswitch.slow)=0 v(xcore.xswitch.late)={vdd}
+.nodeset v(xcore.xswitch.q)={vdd} v(xcore.xswitch.qb)=0 v(xcore.reg_on)={vdd} v(xcore.reg_b)=0 v(xcore.xswitch.direct)={vdd}
+.nodeset v(xcore.x)={vdd-0.3} v(xcore.pd)={vdd-0.3}
 .nodeset v(xcore.z)={vdd-0.3} v(xcore.xmirror.w)={vcol} v(xcore.col)={vcol}

@@ -1,7 +1,10 @@
 * frame timing as the logic drives the channel, in clocks of the corner's fclk
-.param naz=200 kstretch=4
+.param naz=260 kstretch=4
 .param tclk={1/fclk}
-.param taz={naz*tclk} trelease={(naz+kstretch)*tclk}
+
+* az starts low for one clock, before the logic's register is known, so
+* that the operating point is found in pwm mode
+.param tstart={tclk} taz={tstart+naz*tclk} trelease={taz+kstretch*tclk}
 
 * edge to strobe, and the column reading's window, which ends at the strobe
 .param tes=20u twin=5u

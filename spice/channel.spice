@@ -1,14 +1,15 @@
 * wide-dynamic-range pixel channel: the five leaves wired
 .subckt channel vdd vdig vss pd vrst vref ibias col rst az edge
-xreset pd vrst rst_sw vdd vss pd_reset
+xreset pd vrst pd_well rst_sw vdd vss pd_reset
 xamp inp inn out reg reg_b nbias vdd vss amp
 xfvf x y ibias nbias ncas vdd vss fvf
 xmirror x y z out col nbias ncas sample sample_b charge connect connect_b vdd vss mirror
-xswitch pd x z vref inp inn out rst az rst_sw reg reg_b sample sample_b charge connect connect_b
-+ edge ibias nbias ncas vdd vdig vss mode_switch
+xswitch pd x z vref vrst pd_well inp inn out rst az rst_sw reg reg_b sample sample_b charge connect connect_b
++ edge nbias ncas vdd vdig vss mode_switch
 
 * wire loads, estimated from a compact core before layout
 cw_pd pd vss 2f
+cw_pd_well pd_well vss 5f
 cw_vrst vrst vss 20f
 cw_vref vref vss 20f
 cw_x x vss 5f
