@@ -28,14 +28,15 @@ xch vdd vdig 0 pd vrst vref ibias col rst az edge channel
 cedge edge 0 5f
 
 * az and rst high with vdig through the ramp and the first reset
-vaz_in az_s 0 pwl(0 0 {tramp} {vdig} {tramp+taz} {vdig} {tramp+taz+1n} 0)
+.param tfirst={nfirst*tclk} tfirst_release={tfirst+kstretch*tclk}
+vaz_in az_s 0 pwl(0 0 {tramp} {vdig} {tramp+tfirst} {vdig} {tramp+tfirst+1n} 0)
 raz_in az_s az 1k
-vrst_in rst_s 0 pwl(0 0 {tramp} {vdig} {tramp+trelease} {vdig} {tramp+trelease+1n} 0)
+vrst_in rst_s 0 pwl(0 0 {tramp} {vdig} {tramp+tfirst_release} {vdig} {tramp+tfirst_release+1n} 0)
 rrst_in rst_s rst 1k
 
 .options method=gear reltol=1e-4 abstol=1e-14 chgtol=1e-17
 .csparam vcol_now={vcol}
-.csparam release={tramp+trelease}
+.csparam release={tramp+tfirst_release}
 .csparam clock={tclk}
 .csparam edge_to_strobe={tes}
 .csparam window={twin}

@@ -1,5 +1,8 @@
 * frame timing as the logic drives the channel, in clocks of the corner's fclk
 .param naz=260 kstretch=4
+
+* first reset after power-up, which also waits for the bias
+.param nfirst=600
 .param tclk={1/fclk}
 
 * az starts low for one clock, before the logic's register is known, so
