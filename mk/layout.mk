@@ -1,5 +1,5 @@
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-LAYOUT_CELLS := amp fvf
+LAYOUT_CELLS := amp fvf mirror
 LAYOUT_GDS := $(LAYOUT_CELLS:%=build/layout/%.gds)
 
 .PHONY: layout
@@ -15,6 +15,7 @@ build/layout/%.gds: layout/%.tcl
 	@grep -q '^$* magic drc: 0$$' build/layout/$*.log && test -s $@ || { echo "layout of $* failed, see build/layout/$*.log"; rm -f $@; exit 1; }
 
 build/layout/fvf.gds: | build/layout/amp.gds
+build/layout/mirror.gds: | build/layout/fvf.gds
 
 # the project's own latch-up (LU.b) and wide-metal spacing rules on every drawn block
 RULES := latchup wide_metal

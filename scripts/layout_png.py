@@ -1,4 +1,4 @@
-# The drawn core (amp and fvf side by side) as one small PNG, through KLayout's own layout view.
+# The drawn core (amp, fvf and mirror side by side) as one small PNG, through KLayout's own layout view.
 # usage: $PYTHON_EXE scripts/layout_png.py OUT.png CELL.gds ...
 import os
 import sys

@@ -69,30 +69,64 @@ signoff/pending, which CI prints.
 
 ## Layout
 
-The amplifier and the FVF are drawn by one Magic Tcl script each (layout/amp.tcl,
-layout/fvf.tcl) from the kit's device generators, and `make layout` writes
-build/layout/CELL.mag and CELL.gds. The regulated mirror is not drawn yet. In the
-amplifier the input pair and the load pair each stand side by side between two
-shorted dummies, and the first stage's output is routed apart from out and miller.
-In the FVF the bias diode stack, the gate bias copy and the FVF sink are three
-identical rows of 10 um gates, and the 100 um bias resistor lies along the bottom.
-Magic writes no EXTBlock for rppd, so the FVF script adds it as a mask hint over the
-resistor.
+The three core blocks are drawn by one Magic Tcl script each (layout/amp.tcl,
+layout/fvf.tcl, layout/mirror.tcl) from the kit's device generators, and
+`make layout` writes build/layout/CELL.mag and CELL.gds. In the amplifier the input
+pair and the load pair each stand side by side between two shorted dummies, and the
+first stage's output is routed apart from out and miller. In the FVF the bias diode
+stack, the gate bias copy and the FVF sink are three identical rows of 10 um gates,
+and the 100 um bias resistor lies along the bottom. Magic writes no EXTBlock for
+rppd, so the FVF script adds it as a mask hint over the resistor.
 
-![amplifier (left) and FVF (right)](doc/core_layout.png)
+In the mirror, M2 and M3 are drawn as eight 12 um fingers in two rows of one
+diffusion each, crossed in common centroid (D A A B B D below, D B B A A D above,
+A for M2, B for M3, D a shorted dummy), inside one n-well with its own guard ring.
+The generator's w is the width of one finger, so each row is one device of
+w = 12 um and nf = 6 against the schematic's w = 48 um and ng = 4. M4, MSP and MK
+share that well. The fixed half (MBF..MBF5) and the held half (MBH..MBH5) of the
+sink are two alike rows of five 10 um gates on one diffusion each, with substrate
+ties between and beside them. MSW, MSD and MPC are one diffusion of three gates
+(w, sample, hold, sample_b, hold, charge, nbias), so the dummy and the pre-charge
+switch share the sample switch's hold strip. On a 0.3 um finger of 0.45 um length
+the generator's gate contact lies 0.17 um from the strips' metal1, under the 0.18 um
+of M1.b, so the script contacts these three gates further out.
+
+The hold node runs from the switches along the held half's gate bar and up to the
+top plate of CH, whose bottom plate is on vss. A vss metal3 strip covers the gate bar,
+a vss metal4 wall stands between w and the hold via stack, and the bottom plate is
+carried on over col and connect. The control lines leave the switches downwards, away
+from hold. In the extracted netlist the wiring capacitance onto hold is 0.27 fF from
+w and under 0.1 fF from each of col, connect, sample, sample_b and charge.
+
+![amplifier (left), FVF (middle) and mirror (right)](doc/core_layout.png)
 
 | block | DRC errors | LVS | area | wiring capacitance |
 | --- | --- | --- | --- | --- |
 | amp | 0 | match | 2002.9 um2 | 71.8 fF |
 | fvf | 0 | match | 3116.6 um2 | 176.4 fF |
+| mirror | 0 | match | 2996.9 um2 | 162.8 fF |
 
 Figures are from `signoff run signoff/core.toml --only drc,lvs,pex`. The configuration
 signoff/core.toml (kind analog) holds the three core blocks and one own row on each
-block alone: the comparator delay on the 30 nA ramp (at most 40 ns, from the error
-budget; 37.3 ns extracted at tt, 31.3 ns on the schematic), vdd - x of the FVF at
-100 nA (0.2 to 0.6 V; 0.279 V extracted at tt) and the mirror's gain error at 1 uA in
-direct mode (schematic, until the mirror is drawn). No limits file is locked for it,
+block alone, simulated on the extracted netlists. No limits file is locked for it,
 so its corners repeat the channel's.
+
+| row | figure | limit | tt | ss_cold | ff_hot |
+| --- | --- | --- | --- | --- | --- |
+| amp_delay | comparator delay on the 30 nA ramp | at most 40 ns | 37.3 ns | 35.8 ns | 39.2 ns |
+| fvf_drop | vdd - x at 100 nA | 0.2 to 0.6 V | 0.279 V | 0.260 V | 0.306 V |
+| mirror_gain | gain error of the column current at 1 uA into x | -2 to 2 % | -0.009 % | -0.011 % | -0.007 % |
+
+The limit of amp_delay comes from the error budget. The mirror_gain bench
+(benches/core_mirror.sp) wires the mirror with the amplifier and the FVF in direct
+mode, without the mode switches, and runs the idle-current sample in the dark first:
+sample is high from the start, charge is high from 0.5 to 1.5 us, sample falls at
+24 us and connect rises at 25 us. The 1 uA step into x follows at 26 us, and the
+column current is averaged from 36 to 40 us. All control lines are driven at vdd
+level. The dark column current between connect and the step is -0.10 nA at tt,
+-0.12 nA at ss_cold and -0.10 nA at ff_hot. Each row was run alone with
+`signoff sim signoff/core.toml BENCH --corner CORNER`, and no full `signoff run` of
+the spec group has been made.
 
 Two of the kit's rules are also measured by the project's own KLayout DRC scripts
 (rules/), run by `make rules` on every drawn block: LU.b (every part of an N+ area
