@@ -2,6 +2,9 @@ comparator delay of the whole channel on the 30 nA and 20 pA ramps
 .param iph=30n vcol=1.5 hold=0
 .include $ROOT/spice/channel.spice
 .include $ROOT/benches/fixture.spice
+
+* az held low, the sample stays as the operating point leaves it
+vaz_in az 0 0
 vdd vdd 0 {vdd}
 vdig vdig 0 {vdig}
 iph pd 0 {iph}

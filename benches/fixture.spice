@@ -17,8 +17,9 @@ vcol_src col_s 0 {vcol}
 rcol_src col_s col 5k
 ccol col 0 {ccol}
 
-* idle-current sample held off
-vaz_in az 0 0
-
 xch vdd vdig 0 pd vrst vref ibias col rst az edge channel
 cedge edge 0 5f
+
+* the hold node of the idle-current sample has no dc path outside az, so the
+* operating point holds it near the sink's gate level until the transient starts
+.ic v(xch.xmirror.hold)=0.7

@@ -2,17 +2,18 @@ mirror gain of the whole channel in direct mode on the photocurrent alone
 .param iph=0 vcol=1.5
 .include $ROOT/spice/channel.spice
 .include $ROOT/benches/fixture.spice
+.include $ROOT/benches/timing.spice
+.include $ROOT/benches/reset_drive.spice
 vdd vdd 0 {vdd}
 vdig vdig 0 {vdig}
 
 * 300 nA fires the comparator within about 0.3 us of the reset's release, then the
-* light steps to iph at 2 us, so that iph = 0 reads the idle column current
-iph pd 0 pwl(0 0 1u 0 1.001u 300n 2u 300n 2.01u {iph})
-vrst_in rst_s 0 pwl(0 {vdig} 1u {vdig} 1.001u 0)
-rrst_in rst_s rst 1k
+* light steps to iph 1 us later, so that iph = 0 reads the idle column current
+iph pd 0 pwl(0 0 {trelease} 0 {trelease+1n} 300n {trelease+1u} 300n {trelease+1.01u} {iph})
 
 .options method=gear reltol=1e-4 abstol=1e-14 chgtol=1e-17
 .csparam vmid={vdig/2}
+.csparam t_release={trelease}
 .control
 set num_threads=1
 compose currents values 0 8n 120n 1u
@@ -22,9 +23,11 @@ while index lt length(currents)
   let iph_value = currents[index]
   alterparam iph = $&iph_value
   reset
-  tran 5n 22u 0 5n
-  meas tran t_edge when v(edge)=$&vmid rise=1
-  meas tran icol_read avg i(vcol_src) from=17u to=22u
+  let tstop = t_release + 21u
+  let t_from = t_release + 16u
+  tran 5n $&tstop 0 5n
+  meas tran t_edge when v(edge)=$&vmid rise=1 from=$&t_release
+  meas tran icol_read avg i(vcol_src) from=$&t_from to=$&tstop
   let icol[index] = icol_read
   let index = index + 1
 end

@@ -37,7 +37,7 @@ while index lt length(holds)
   reset
   tran 20n 12u 0 20n
   meas tran current avg i(vpd) from=10u to=12u
-  meas tran direct_end find v(xch.direct) at=12u
+  meas tran direct_end find v(xch.xswitch.direct) at=12u
   if direct_end gt vmid
     echo error: the mode latch is set
     quit 1

@@ -2,6 +2,9 @@ comparator trip point of the whole channel against vref, pd held and swept
 .param vcol=1.5
 .include $ROOT/spice/channel.spice
 .include $ROOT/benches/fixture.spice
+
+* az held low, the sample stays as the operating point leaves it
+vaz_in az 0 0
 vdd vdd 0 {vdd}
 vdig vdig 0 {vdig}
 vpd pd 0 {vref}
@@ -21,7 +24,7 @@ let low = vref_level - 0.08
 let high = vref_level + 0.08
 dc vpd $&low $&high 0.5m
 meas dc trip_coarse when v(xch.out)=$&vmid fall=1
-let direct_max = maximum(v(xch.direct))
+let direct_max = maximum(v(xch.xswitch.direct))
 if direct_max gt vmid
   echo error: the mode latch set during the sweep
   quit 1

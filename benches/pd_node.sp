@@ -2,6 +2,9 @@ capacitance and comparator kickback at pd of the whole channel, pd driven by ram
 .param vcol=1.5 ramp_from={vrst} ramp_start=1.5u ramp_end=4.3u ramp_to={vrst-1.4}
 .include $ROOT/spice/channel.spice
 .include $ROOT/benches/fixture.spice
+
+* az held low, the sample stays as the operating point leaves it
+vaz_in az 0 0
 vdd vdd 0 {vdd}
 vdig vdig 0 {vdig}
 
@@ -25,7 +28,7 @@ tran 1n 4.2u 0 1n
 meas tran t_top when v(pd)=2.65 fall=1
 meas tran t_low when v(pd)=1.6 fall=1
 meas tran t_base when v(pd)=1.8 fall=1
-meas tran t_fire when v(xch.direct)=$&vfire rise=1
+meas tran t_fire when v(xch.xswitch.direct)=$&vfire rise=1
 meas tran charge_swing integ i(vpd) from=t_top to=t_low
 meas tran charge_base integ i(vpd) from=t_base to=t_low
 meas tran charge_fire integ i(vpd) from=t_low to=t_fire
@@ -46,7 +49,7 @@ let near = vref_level + 0.005
 let base = vref_level + 0.015
 meas tran t_near when v(pd)=$&near fall=1
 meas tran t_base_slow when v(pd)=$&base fall=1
-meas tran t_fire_slow when v(xch.direct)=$&vfire rise=1
+meas tran t_fire_slow when v(xch.xswitch.direct)=$&vfire rise=1
 meas tran charge_base_slow integ i(vpd) from=t_base_slow to=t_near
 meas tran charge_fire_slow integ i(vpd) from=t_near to=t_fire_slow
 let kickback_slow_fc = (charge_fire_slow - charge_base_slow * (t_fire_slow - t_near) / (t_near - t_base_slow)) * 1e15
