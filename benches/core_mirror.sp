@@ -1,19 +1,42 @@
 regulated mirror gain at 1 uA after the idle-current sample, core blocks alone in direct mode
 * the mode switches are left out: inp on x, inn on z, Miller capacitor in
-* az phase in the dark: hold pre-charged, then sampled with the column switch open;
-* then hold, connect the column, and draw 1 uA out of x
+* The operating point is found at the end of an idle-current sample, so that hold
+* starts a frame at its held value as in a running channel. After a short dark frame
+* the next az phase follows in the order the mode switches give it: hold pre-charged
+* from nbias with the column connected, then sampled with the column open. The column
+* is connected again and 1 uA is drawn out of x.
 .param vcol=1.5
+.include $ROOT/benches/timing.spice
 vdd vdd 0 {vdd}
 ibias_src vdd ibias 100n
 rbias_src ibias 0 1g
-iph x 0 pwl(0 0 26u 0 26.1u 1u)
 cpd x 0 {cpd}
 
-vsample sample 0 pwl(0 {vdd} 24u {vdd} 24.01u 0)
-vsample_b sample_b 0 pwl(0 0 24u 0 24.01u {vdd})
-vcharge charge 0 pwl(0 0 0.5u 0 0.51u {vdd} 1.5u {vdd} 1.51u 0)
-vconnect connect 0 pwl(0 0 25u 0 25.01u {vdd})
-vconnect_b connect_b 0 pwl(0 {vdd} 25u {vdd} 25.01u 0)
+* The pre-charge ends on a starved ramp in the mode switches, 0.80 to 0.84 us after az
+* rises at the three corners (sample bench), so a fixed 0.8 us stands in for it.
+.param tcharge=0.8u tedge=10n
+.param tframe=0.5u taz_on=1.5u
+.param taz_off={taz_on+naz*tclk} topen={taz_on+tcharge} tstep={taz_off+1u}
+vcharge charge 0 pwl(0 0 {taz_on} 0 {taz_on+tedge} {vdd} {topen} {vdd} {topen+tedge} 0)
+vconnect connect 0 pwl(0 0 {tframe+tedge} 0 {tframe+2*tedge} {vdd}
++ {topen} {vdd} {topen+tedge} 0 {taz_off+tedge} 0 {taz_off+2*tedge} {vdd})
+vconnect_b connect_b 0 pwl(0 {vdd} {tframe+tedge} {vdd} {tframe+2*tedge} 0
++ {topen} 0 {topen+tedge} {vdd} {taz_off+tedge} {vdd} {taz_off+2*tedge} 0)
+vsample_on sample_on 0 pwl(0 1 {tframe} 1 {tframe+tedge} 0
++ {topen+tedge} 0 {topen+2*tedge} 1 {taz_off} 1 {taz_off+tedge} 0)
+bsample sample 0 v=v(vsw)*v(sample_on)
+bsample_b sample_b 0 v=v(vsw)*(1-v(sample_on))
+
+* sample driver level vsw, built as in the mode switches
+xv1 vdd 0 v1 vdd sg13_hv_pmos w=0.3u l=10u ng=1 m=1
+xv2 v1 0 v2 vdd sg13_hv_pmos w=0.3u l=10u ng=1 m=1
+xv3 v2 0 v3 vdd sg13_hv_pmos w=0.3u l=10u ng=1 m=1
+xv4 v3 0 v4 vdd sg13_hv_pmos w=0.3u l=10u ng=1 m=1
+xv5 v4 0 vsw vdd sg13_hv_pmos w=0.3u l=10u ng=1 m=1
+xv6 vsw vsw v6 0 sg13_hv_nmos w=1u l=2u ng=1 m=1
+xv7 v6 v6 0 0 sg13_hv_nmos w=1u l=2u ng=1 m=1
+
+iph x 0 pwl(0 0 {tstep} 0 {tstep+0.1u} 1u)
 
 xfvf x y ibias nbias ncas vdd 0 fvf
 xmirror x y z reg col nbias ncas sample sample_b charge connect connect_b vdd 0 mirror
@@ -23,13 +46,18 @@ rcol_src col_s col 5k
 ccol col 0 {ccol}
 
 .options method=gear reltol=1e-4 abstol=1e-14 chgtol=1e-17
+.csparam dark_from={taz_off+0.5u}
+.csparam step={tstep}
 .control
 set num_threads=1
-tran 5n 40u 0 5n
-meas tran icol avg i(vcol_src) from=36u to=40u
-meas tran idark avg i(vcol_src) from=25.5u to=26u
+let tstop = step + 14u
+tran 5n $&tstop 0 5n
+let read_from = step + 10u
+meas tran icol avg i(vcol_src) from=$&read_from to=$&tstop
+meas tran idark avg i(vcol_src) from=$&dark_from to=$&step
+meas tran vsw_level find v(vsw) at=$&dark_from
 let gain_error_pct = (icol / 1u - 1) * 100
 let dark_na = idark * 1e9
-print gain_error_pct dark_na
+print gain_error_pct dark_na vsw_level
 .endc
 .end

@@ -259,10 +259,15 @@ foreach x {10.0 30.0} {
 }
 
 # hold capacitor, bottom plate (metal5) on vss, top plate (TopMetal1) on hold
-set cap_x 36.0
+# The generator's bottom plate reaches 0.6 um past the MIM on each side. The plate's
+# right edge is kept in line with the nbias route at the switches, so the cell is no
+# wider than the sink and the hold strip below still lands on the top plate.
+set cap_size 18.5
+set cap_plate [expr {$cap_size + 1.2}]
+set cap_x [expr {61.35 - $cap_plate}]
 set cap_y 14.0
 box values ${cap_x}um ${cap_y}um ${cap_x}um ${cap_y}um
-magic::gencell sg13g2::cap_cmim CH w 26 l 26
+magic::gencell sg13g2::cap_cmim CH w $cap_size l $cap_size
 rect metal5 [expr {$hold_x - 0.88}] 11.95 [expr {$hold_x + 0.87}] 13.75
 rect via5 [expr {$hold_x - 0.31}] [expr {$hold_stack_y - 0.31}] [expr {$hold_x + 0.31}] [expr {$hold_stack_y + 0.31}]
 rect metal6 [expr {$hold_x - 0.9}] 11.95 [expr {$hold_x + 0.9}] 16.0
@@ -274,7 +279,7 @@ rect metal5 [expr {$cap_vss_x - 0.5}] 11.6 [expr {$cap_vss_x + 0.5}] [expr {$cap
 # hold stack, and the bottom plate carried on over col and connect.
 rect metal4 57.9 10.1 58.2 13.6
 via 3 58.05 10.6
-rect metal5 32.9 $cap_y $cap_x [expr {$cap_y + 27.2}]
+rect metal5 32.9 $cap_y $cap_x [expr {$cap_y + $cap_plate}]
 
 # slew boost and column switch nmos: MKN, MB, MSN above the top tie
 set mkn [mos MKN nmos 7.0 14.0 0.3 10 top]

@@ -92,11 +92,14 @@ the generator's gate contact lies 0.17 um from the strips' metal1, under the 0.1
 of M1.b, so the script contacts these three gates further out.
 
 The hold node runs from the switches along the held half's gate bar and up to the
-top plate of CH, whose bottom plate is on vss. A vss metal3 strip covers the gate bar,
-a vss metal4 wall stands between w and the hold via stack, and the bottom plate is
-carried on over col and connect. The control lines leave the switches downwards, away
-from hold. In the extracted netlist the wiring capacitance onto hold is 0.27 fF from
-w and under 0.1 fF from each of col, connect, sample, sample_b and charge.
+top plate of CH (18.5 um by 18.5 um), whose bottom plate is on vss. CH is placed in
+the corner above the switches, and its right edge is in line with the nbias route, so
+the sink rows and the pair's well set the cell's outline. A vss metal3 strip covers
+the gate bar, a vss metal4 wall stands between w and the hold via stack, and the
+bottom plate is carried on over col and connect. The control lines leave the switches
+downwards, away from hold. In the extracted netlist the wiring capacitance onto hold
+is 0.25 fF from w and under 0.1 fF from each of col, connect, sample, sample_b and
+charge.
 
 ![amplifier (left), FVF (middle) and mirror (right)](doc/core_layout.png)
 
@@ -104,9 +107,9 @@ w and under 0.1 fF from each of col, connect, sample, sample_b and charge.
 | --- | --- | --- | --- | --- |
 | amp | 0 | match | 2002.9 um2 | 71.8 fF |
 | fvf | 0 | match | 3116.6 um2 | 176.4 fF |
-| mirror | 0 | match | 2996.9 um2 | 162.8 fF |
+| mirror | 0 | match | 2909.2 um2 | 160.4 fF |
 
-Figures are from `signoff run signoff/core.toml --only drc,lvs,pex`. The configuration
+Figures are from `signoff run signoff/core.toml --only drc,lvs,pex -j 2`. The configuration
 signoff/core.toml (kind analog) holds the three core blocks and one own row on each
 block alone, simulated on the extracted netlists. No limits file is locked for it,
 so its corners repeat the channel's.
@@ -115,18 +118,29 @@ so its corners repeat the channel's.
 | --- | --- | --- | --- | --- | --- |
 | amp_delay | comparator delay on the 30 nA ramp | at most 40 ns | 37.3 ns | 35.8 ns | 39.2 ns |
 | fvf_drop | vdd - x at 100 nA | 0.2 to 0.6 V | 0.279 V | 0.260 V | 0.306 V |
-| mirror_gain | gain error of the column current at 1 uA into x | -2 to 2 % | -0.009 % | -0.011 % | -0.007 % |
+| mirror_gain | gain error of the column current at 1 uA into x | -2 to 2 % | -0.030 % | -0.028 % | -0.032 % |
 
 The limit of amp_delay comes from the error budget. The mirror_gain bench
 (benches/core_mirror.sp) wires the mirror with the amplifier and the FVF in direct
-mode, without the mode switches, and runs the idle-current sample in the dark first:
-sample is high from the start, charge is high from 0.5 to 1.5 us, sample falls at
-24 us and connect rises at 25 us. The 1 uA step into x follows at 26 us, and the
-column current is averaged from 36 to 40 us. All control lines are driven at vdd
-level. The dark column current between connect and the step is -0.10 nA at tt,
--0.12 nA at ss_cold and -0.10 nA at ff_hot. Each row was run alone with
-`signoff sim signoff/core.toml BENCH --corner CORNER`, and no full `signoff run` of
-the spec group has been made.
+mode, without the mode switches, and drives the idle-current sample in the order the
+mode switches give it. The operating point is found with sample high and the column
+open, so hold starts at its held value. Sample falls and connect rises at 0.5 us.
+The az phase starts at 1.5 us and lasts the channel's 260 clocks (benches/timing.spice).
+Charge is high for its first 0.8 us with the column connected, then connect falls
+and sample rises until the end of az, when sample falls and connect rises again. The
+1 uA step into x follows 1 us later, and the column current is averaged from 10 to
+14 us after the step. Charge and connect are driven at vdd level. Sample and sample_b
+are driven at vsw, which the bench builds from the same PMOS stack and NMOS diodes as
+the mode switches (1.65 V at tt, 1.75 V at ss_cold, 1.51 V at ff_hot). The dark
+column current between connect and the step is -0.31 nA at tt, -0.28 nA at ss_cold
+and -0.34 nA at ff_hot, against -0.15, -0.14 and -0.18 nA on the schematic. With the
+0.25 fF from w to hold taken out of a copy of the extracted netlist, the tt figure
+is -0.19 nA, so most of the difference is w's step at connect coupling onto the
+0.5 pF hold node. Each row was
+run alone with `signoff sim signoff/core.toml BENCH --corner CORNER -j 2` after
+`signoff extract signoff/core.toml mirror`. The amp_delay and fvf_drop figures are
+from the earlier run, because neither block nor its bench has changed since, and no
+full `signoff run` of the spec group has been made.
 
 Two of the kit's rules are also measured by the project's own KLayout DRC scripts
 (rules/), run by `make rules` on every drawn block: LU.b (every part of an N+ area
