@@ -7,13 +7,12 @@ xmirror x y z out col nbias ncas sample sample_b charge connect connect_b vdd vs
 xswitch pd x z vref vrst pd_well inp inn out rst az rst_sw reg reg_b sample sample_b charge connect connect_b
 + edge nbias ncas vdd vdig vss mode_switch
 
-* wire loads, estimated from a compact core before layout
+* wire loads of the routing between the leaves, which is not drawn
 cw_pd pd vss 2f
 cw_pd_well pd_well vss 5f
 cw_vrst vrst vss 20f
 cw_vref vref vss 20f
 cw_x x vss 5f
-cw_y y vss 5f
 cw_z z vss 5f
 cw_out out vss 8f
 cw_inn inn vss 2f
