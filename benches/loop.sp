@@ -37,7 +37,9 @@ let gain_db = db(loop_gain)
 let phase_deg = cph(loop_gain) * 180 / pi
 meas ac ugf_hz when gain_db=0 fall=1
 meas ac phase_ugf find phase_deg at=ugf_hz
-let pm_deg = 180 + phase_ugf
+* the continuous phase can leave (-360, 0] where the loop is unstable, so it is
+* wrapped back before the margin is taken
+let pm_deg = 180 + phase_ugf - 360 * ceil(phase_ugf / 360)
 print pm_deg ugf_hz
 .endc
 .end
