@@ -5,7 +5,7 @@ NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 JOBS ?= $(shell nproc)
 
-.PHONY: all netlists channel fit lowend cputime test clean
+.PHONY: all netlists channel fit lowend cputime crossings test clean
 
 all: netlists cosim
 
@@ -23,7 +23,7 @@ include mk/layout.mk
 
 channel: all
 	signoff sim signoff/channel.toml channel --corner tt
-	tclsh scripts/bench_post.tcl channel -table build/signoff/channel.sim.channel/spec/channel/tt/run.log
+	tclsh scripts/bench_post.tcl channel -table build/signoff/channel.sim.channel/spec/channel/tt/frames.log
 
 FIT_RUNS := build/signoff/channel.sim.pwm+direct/spec
 
@@ -48,6 +48,13 @@ cputime: all
 	    signoff sim signoff/channel.toml $$bench --corner tt --samples 0 > build/cputime/$$bench.log 2>&1 || exit 1; \
 	  awk '{printf "%-8s %7.1f s\n", $$1, $$2 + $$3}' build/cputime/$$bench; \
 	done
+
+# crossing corners, run once outside CI; figures go to doc/crossings.rst
+CROSS := signoff/crossings/channel.toml
+crossings: all layout
+	signoff sim $(CROSS) pwm channel --corner ss_hot,ff_cold -j $(JOBS) --out build/crossings/readings
+	signoff sim $(CROSS) direct --corner ss_hot,ff_cold --at vcol=0.5,2.5 -j $(JOBS) --out build/crossings/direct
+	signoff sim $(CROSS) margins --schematic --corner tt_3v0_0c,tt_3v0_70c,ss_3v0_0c,ss_3v0_70c,ff_3v0_0c,ff_3v0_70c -j $(JOBS) --out build/crossings/margins
 
 test: all layout rules fit-test logic-test synth-check
 	@echo "pending items:"; cat signoff/pending

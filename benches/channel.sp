@@ -10,12 +10,20 @@ vdig vdig 0 {vdig}
 * falls naz clocks later, rst_pd falls kstretch + 1 clocks after that, and the strobe comes
 * w clocks after rst_pd's fall. pwm frames are strobed 25 % after the nominal edge (90 fC
 * against 72 fC), direct frames tes after it. rst and frame move 5 ns after a rising clock
-* edge; the light steps while az is high.
+* edge; the light steps while az is high. The channel bench runs the frames as three
+* decks from their own power-up (part 1: dark, 7.5 nA and 1 uA, part 2: 3.5 and
+* 33 nA, part 3: 10 uA then 3.5 nA), so that no single run passes 5 minutes of CPU.
 .param toff=15n tlight={10*tclk}
-.param i1=0 i2=3.5n i3=7.5n i4=33n i5=1u i6=10u i7=3.5n
-.param w1=256 w2={ceil(90f/i2/tclk)} w3={ceil(90f/i3/tclk)}
-+ w4={ceil((90f/i4+tes)/tclk)} w5={ceil((90f/i5+tes)/tclk)} w6={ceil((90f/i6+tes)/tclk)}
-+ w7={ceil(90f/i7/tclk)}
+.param part=0
+.param i1={part == 2 ? 3.5n : part == 3 ? 10u : 0}
++ i2={part == 1 ? 7.5n : part == 2 ? 33n : 3.5n} i3={part == 1 ? 1u : 7.5n}
++ i4=33n i5=1u i6=10u i7=3.5n
+.param frames={part == 0 ? 7 : part == 1 ? 3 : 2} after_bright={part == 3 ? 2 : 7}
+.param w1={i1 == 0 ? 256 : i1 > 20n ? ceil((90f/i1+tes)/tclk) : ceil(90f/i1/tclk)}
++ w2={i2 > 20n ? ceil((90f/i2+tes)/tclk) : ceil(90f/i2/tclk)}
++ w3={i3 > 20n ? ceil((90f/i3+tes)/tclk) : ceil(90f/i3/tclk)}
++ w4={i4 == 0 ? 256 : i4 > 20n ? ceil((90f/i4+tes)/tclk) : ceil(90f/i4/tclk)}
++ w5={ceil((90f/i5+tes)/tclk)} w6={ceil((90f/i6+tes)/tclk)} w7={ceil(90f/i7/tclk)}
 .param r1=-1 s1={r1+naz+kstretch+1+w1}
 .param r2={s1+2} s2={r2+naz+kstretch+1+w2}
 .param r3={s2+2} s3={r3+naz+kstretch+1+w3}
@@ -68,8 +76,12 @@ cclk clk 0 5f
 creset reset 0 5f
 cframe frame 0 5f
 
-* az and rst_pd into the channel as in the plain decks
-abridge_control [az_d rst_pd_d] [az_s rst_s] to_analog
+* az and rst_pd into the channel as in the plain decks. Before the first clock the
+* logic's registers are unknown, and ngspice starts them at 0; a source in series
+* holds rst high until the first clock edge, as the plain decks start, so that the
+* operating point is found with the latch cleared.
+abridge_control [az_d rst_pd_d] [az_s rst_logic] to_analog
+vrst_unknown rst_s rst_logic pwl(0 {vdig} 9n {vdig} 10n 0)
 raz_in az_s az 1k
 rrst_in rst_s rst 1k
 
@@ -95,6 +107,8 @@ bcount count 0 v = u(v(c0)-0.6) + 2*u(v(c1)-0.6) + 4*u(v(c2)-0.6)
 .csparam c5={i5}
 .csparam c6={i6}
 .csparam c7={i7}
+.csparam frame_count={frames}
+.csparam bright_next={after_bright}
 .csparam rise1={r1}
 .csparam rise2={r2}
 .csparam rise3={r3}
@@ -112,13 +126,14 @@ bcount count 0 v = u(v(c0)-0.6) + 2*u(v(c1)-0.6) + 4*u(v(c2)-0.6)
 .control
 set num_threads=1
 save count direct valid i(vcol_src) v(edge) v(pd) v(rst) v(vrst)
-let tstop = offset + (strobe7 + 4) * clock
+compose strobes values $&strobe1 $&strobe2 $&strobe3 $&strobe4 $&strobe5 $&strobe6 $&strobe7
+let last_strobe = strobes[frame_count - 1]
+let tstop = offset + (last_strobe + 4) * clock
 tran 1n $&tstop 0 10n
 compose currents values $&c1 $&c2 $&c3 $&c4 $&c5 $&c6 $&c7
 compose rises values $&rise1 $&rise2 $&rise3 $&rise4 $&rise5 $&rise6 $&rise7
-compose strobes values $&strobe1 $&strobe2 $&strobe3 $&strobe4 $&strobe5 $&strobe6 $&strobe7
 let frame_index = 0
-while frame_index lt 7
+while frame_index lt frame_count
   let current = currents[frame_index]
   let t_rise = offset + rises[frame_index] * clock
   if t_rise lt 0
@@ -164,9 +179,12 @@ while frame_index lt 7
 end
 
 * vrst through the reset after the 10 uA frame, against its level just before
-let t_rise = offset + rise7 * clock
+if bright_next gt frame_count
+  quit 0
+end
+let t_rise = offset + rises[bright_next - 1] * clock
 let t_before = t_rise - 100n
-let t_end = offset + (rise7 + reset_clocks + 1) * clock
+let t_end = offset + (rises[bright_next - 1] + reset_clocks + 1) * clock
 let vrst_before = -1
 let vrst_high = -1
 let vrst_low = -1

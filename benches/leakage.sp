@@ -20,6 +20,9 @@ vref_src vref 0 {vref-0.1}
 
 xch vdd vdig 0 pd vrst vref ibias col rst az edge channel
 
+* the hold node of the idle-current sample has no dc path with az low
+.ic v(xch.xmirror.hold)=0.7
+
 .options method=gear reltol=1e-4 abstol=1e-16 chgtol=1e-18
 .csparam vmid={vdd/2}
 .control

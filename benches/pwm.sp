@@ -49,11 +49,13 @@ while index lt length(currents)
   let index = index + 1
 end
 
-* comparator delay on the 30 nA ramp, from pd at vref to out at mid supply
+* comparator delay on the 30 nA ramp, from pd at vref to out at mid supply; under
+* mismatch the offset can move out's rise ahead of the crossing, so both are taken
+* from the release and the delay may then be negative
 let t_cross = -1
 meas tran t_cross when v(pd)=v(vref) fall=1 from=$&t_start
 let t_out = -1
-meas tran t_out when v(xch.out)=$&vmid rise=1 from=$&t_cross
+meas tran t_out when v(xch.out)=$&vmid rise=1 from=$&t_start
 if t_cross lt 0 or t_out lt 0
   echo error: no comparator delay on the 30 nA ramp
   quit 1

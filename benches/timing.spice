@@ -9,5 +9,6 @@
 * that the operating point is found in pwm mode
 .param tstart={tclk} taz={tstart+naz*tclk} trelease={taz+kstretch*tclk}
 
-* edge to strobe, and the column reading's window, which ends at the strobe
-.param tes=20u twin=5u
+* edge to strobe, at least the column's settling within 0.1 nA (8.3 us worst in the
+* settling bench), and the column reading's window, which ends at the strobe
+.param tes=10u twin=1u

@@ -5,8 +5,8 @@ The plan of the channel was reviewed before circuit design by reviewers who had 
 part in it, working concrete cases through it by hand, and it was read once more
 later for two further cases. Each finding below failed in a case that the review
 could show. The table gives the case, its severity, the fix made to the plan or
-the circuit, and the test or run that covers it. Figures are from the schematic
-netlists; the run that made each is named.
+the circuit, and the test or run that covers it. Figures in this first table are from the schematic
+netlists of the first cut, except C1; the run that made each is named.
 
 .. list-table::
    :header-rows: 1
@@ -82,11 +82,13 @@ netlists; the run that made each is named.
        gm/ID near 10 give about 1.6 nA sigma against the 1 nA bound, while no
        locked row runs the direct reading under mismatch.
      - high
-     - Not fixed in this cut. The fix under study cancels the idle column current
-       each frame with a subtraction sink that works as a current copier, sampled
-       during reset.
-     - own row direct_mismatch, 30 samples at 8, 20 and 30 nA, both column
-       levels; pending.
+     - The idle column current is sampled in every reset (az) by a cascoded
+       sink whose held half keeps its gate on a 0.5 pF hold capacitor, with the
+       amplifier regulating the idle mirror as in direct mode, and subtracted
+       while reading.
+     - own row direct_mismatch, 30 samples at 8, 20 and 30 nA, column at 0.5 and
+       2.5 V, extracted core: 0.646 of the bound worst of 60 runs (``signoff run``),
+       against 4.15 before the sample.
    * - C2
      - A frame strobe before the comparator edge presents the running count, so a
        20 pA input in a 1 ms frame reads as about 67 pA, and valid was undefined.
@@ -95,6 +97,124 @@ netlists; the run that made each is named.
        the outputs were updated by a strobe and is cleared by rst.
      - own row dark_frame (count 524287 in the 256-count dark frame of the
        channel bench); logic self-check no-edge case.
+
+The idle-current sample and the first cut's review
+--------------------------------------------------
+
+The sample was reviewed before it was built, and the first cut was reviewed with
+short simulations. Figures are from the extracted core (amp, fvf and mirror) with
+pd_reset and mode_switch as schematics, from ``signoff run signoff/channel.toml``
+unless another run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - S1
+     - First frame after power-up: az counted from rst's rise is unknown, and the
+       hold capacitor starts at 0 V, so a 1 uA first frame reads about 9 % high.
+     - high
+     - az and rst_pd are registers of rst, defined after one clock. The hold node
+       is pre-charged from nbias at az's rise, and the ramp that ends the
+       pre-charge is discharged from nbias, so it waits for the bias. The
+       minimum first reset after power-up is 600 clocks (30 us).
+     - sample bench: the hold node settles 22.8 to 23.7 us after power-up at
+       tt, ss_cold and ff_hot; startup row 0.217 of the bound worst with a
+       600-clock first reset; logic self-check (``make logic-test``).
+   * - S2
+     - CPU time of the clocked channel deck with an az phase before each frame.
+     - medium
+     - Dim frames at 3.5 nA. The channel bench is a command that runs its frames
+       as three decks (scripts/channel_frames.tcl) and prints the figures of
+       their joined records.
+     - CPU-time table in the README.
+   * - S3
+     - Charge of the sample switch onto the hold node.
+     - medium
+     - Minimum switch with a full-size dummy, both driven between vss and vsw
+       (two NMOS diode drops, 1.51 to 1.75 V over the corners) rather than vdd,
+       and a held half of 0.5 uS.
+     - sample bench: a step of 0.24 mV at ss_cold, 0.26 mV at tt and 0.27 mV at
+       ff_hot when the switch opens, about 0.13 nA with a spread of 0.01 nA;
+       own row direct_mismatch.
+   * - S4
+     - Sampled noise of the held sink, invisible to transient benches.
+     - medium
+     - The held half carries half the sink current, so its gm is about 0.5 uS.
+     - not run yet: the .noise estimate of the az configuration stands in the
+       pending list.
+   * - D1
+     - Leakage into pd at ff_hot, pd at 1.6 V: 0.49 to 0.55 pA, mostly S1's
+       PMOS and the pd side of S2.
+     - high
+     - S1's NMOS removed and S1 made a series pair whose middle is held at vrst
+       in PWM mode. The PMOS on pd and inn sit in a well switched between vrst
+       (PWM) and vdd (az and direct), and their off gates are driven to vrst plus
+       one source-gate drop instead of vdd.
+     - leakage bench at ff_hot (``signoff sim``): 0.198 pA at 1.5 V, -0.025 pA at
+       2.7 V, 0.063 pA averaged over 1.5 to 2.7 V, against 0.73, 0.05 and 0.26 pA
+       before; open item pd_leakage_ff_hot.
+   * - D2
+     - pd and x fall to about -0.4 V at the 10 uA handover.
+     - high
+     - An NMOS clamp from vdd to pd with its gate on ncas, and a slew boost that
+       pulls y down while x is far below vdd.
+     - own row pd_undershoot, direct bench at every corner and both column
+       levels: 0.101 V lowest (ss_cold, 0.5 V).
+   * - D3
+     - M4 short of saturation at 3.0 V, 70 C, 10 uA, column at 2.5 V.
+     - medium
+     - Saturation margins of the direct path recorded at 3.0 V, 0 and 70 C, all
+       three processes.
+     - ``make crossings``, doc/crossings.rst.
+   * - D4
+     - The column is 0.18 nA off 2 us after a slow-corner edge.
+     - medium
+     - A minimum edge-to-strobe time of 10 us, stated in the README; the direct
+       and channel benches read 9 to 10 us after the edge.
+     - settling bench: the column is within 0.1 nA of its final value 8.3 us
+       after the edge at worst (ff_hot, 8 nA), at 8 nA, 30 nA, 1 uA and 10 uA,
+       both column levels, three corners (``signoff sim``).
+   * - D5
+     - The startup bench took a glitch during the ramp as the edge.
+     - medium
+     - The edge is measured after rst_pd's release, edge is checked low just
+       before it, and a PWM (1 nA) and a direct (1 uA) first frame are read.
+     - rows startup (0.217 of the bound worst) and startup_edge (0 at every
+       corner).
+   * - D6
+     - No channel frame near the threshold, so a wrong flag at 30 nA went unseen.
+     - medium
+     - Frames at 7.5 and 33 nA, dim frames at 3.5 nA, and each count's margin to
+       the threshold printed.
+     - channel bench, row mode_flag.
+   * - D7
+     - Budget figures from block decks fixed at tt.
+     - medium
+     - The budget benches run through signoff at tt, ss_cold and ff_hot, and
+       ``make budget`` prints every figure of the error budget with its run.
+     - ``make budget``, doc/error_budget.rst.
+   * - D8
+     - First frame after a fast power-up: the bias takes 8 to 18 us, and an
+       unbiased amplifier sets the latch at rst's fall.
+     - high
+     - The latch's set path has a series NMOS on nbias, so an unbiased amplifier
+       cannot set it. The first reset after power-up is at least 600 clocks,
+       which covers the bias and the first sample. The startup bench feeds the
+       bias from a PMOS mirror on vdd and ramps every level in 1 us.
+     - startup bench at every corner, rows startup and startup_edge.
+   * - D9
+     - A reset in direct mode turns the reset switch on before S1 opens, so the
+       FVF drives vrst.
+     - low
+     - The reset switch is driven by rst_sw, rst_hv gated by direct_b, so it
+       closes only after the latch is cleared and S1 is open.
+     - channel bench, figure vrst_excursion at the reset after the 10 uA frame.
 
 Checked and found sound by the first review: the signal polarity of the direct
 loop, the threshold count between T(30 nA) and T(8 nA) with margin, the 19-bit

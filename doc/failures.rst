@@ -110,3 +110,57 @@ with a spread of 0.13 nA over the corners against its 0.15 nA share. The switch
 and dummy drivers now run from vsw, two NMOS diode drops fed by a long PMOS, so
 the high level follows the NMOS threshold and not vdd. The step is 0.23 to
 0.29 mV with the 0.5 pF hold capacitor, about 0.01 nA of spread.
+
+Bias detector and start-up kick against the operating point
+-----------------------------------------------------------
+A first answer to the slow bias at power-up was a detector (a long PMOS pull-up
+against an NMOS on nbias) whose output inhibited the mode latch and switched a
+2 uA kick into ibias while the bias was down. The kick pulled the bias up in about
+2 us, but with the kick, the detector and the latch inhibit in place ngspice found
+no operating point for the loop benches at ff_hot and for every deck that starts
+in reset, whatever starting guesses were given; Newton failed at ibias, and
+removing any one of several unrelated devices on the hold node made it converge
+again. Gating the kick to the reset alone did not help. Both were removed. The
+latch's set path now has a series NMOS on nbias, so an unbiased amplifier cannot
+set it, and the first reset after power-up is stated at 600 clocks, which covers
+the bias (100 nA into about 2 pF) and the first sample.
+
+Operating points with the hold node floating
+--------------------------------------------
+Outside az the hold node has no dc path, and decks that found their operating
+point with az low failed or started from an arbitrary hold voltage. Decks that
+started with az high failed too, in the regulating loop through the
+diode-connected sink. The benches now start with rst high and az low for one clock,
+as the logic's register is unknown before its first clock, and hold the hold node
+at 0.7 V for the operating point only (``.ic``); the first az pre-charges it from
+nbias. In the clocked channel deck ngspice starts the logic's outputs at 0, so a
+source in series holds rst high until the first clock edge. The loop benches keep
+az high, so that the amplifier regulates whatever state Newton gives the mode
+latch, set the mirror's switches to the reading state from bench levels, and tie
+the hold node to nbias through its pre-charge switch. With az low there, the latch
+settled at its metastable point at ss_cold (q and qb near 1.3 V) and the loop bench
+found no crossing.
+
+Phase margin above 180 degrees
+------------------------------
+The planted fault that drives the Miller switch with the wrong polarity was first
+not caught: its loop crossed unity near 59 MHz with a continuous phase of +100
+degrees, and the bench reported a margin of 280 degrees. The loop and fvf benches
+now wrap the phase at the crossing into (-360, 0] before adding 180 degrees, so the
+fault reads -80 degrees at tt and fails mirror_loop_pm.
+
+Comparator delay under mismatch
+-------------------------------
+In one of 30 mismatch samples of the PWM reading the comparator's offset moved the
+output's rise ahead of pd's crossing of vref, so the delay measure, taken from the
+crossing, found nothing and voided the run. Both events are now taken from the
+release, and the delay may be negative under mismatch.
+
+Clocked channel deck over 5 minutes of CPU
+------------------------------------------
+With the az phase of 260 clocks before each frame, the extracted core and the new
+mode switches, the seven-frame channel deck took 5 min 24 s of CPU at tt, against
+the 5 minute bound on one run. Two decks did not suffice either: the first four
+frames alone passed 5 minutes. The channel bench is now a command
+(scripts/channel_frames.tcl) that runs the frames as three decks, each from its own
+power-up, and prints the figures of their joined records.

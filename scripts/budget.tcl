@@ -3,7 +3,7 @@
 package require Tcl 8.6
 
 set corners {tt ss_cold ff_hot}
-set units {ns ns mv mV pct % pa pA ff fF fc fC na nA}
+set units {ns ns us us mv mV pct % pa pA ff fF fc fC na nA}
 
 proc fail {message} {
     puts stderr "budget: $message"
@@ -147,6 +147,10 @@ corner_rows $out "node capacitance and kickback" pd_node {node_ff kickback_fast_
 # direct reading
 corner_rows $out "mirror gain over corners" gain {idle_na gain_error_8n_pct gain_error_120n_pct gain_error_1u_pct}
 sample_rows $out mirror "mirror gain, random" mirror gain_error_pct tt $expected
+corner_rows $out "sample: switch charge, step of the hold node" sample {step_mv}
+corner_rows $out "sample: settling in az" sample {settle_us first_reset_us}
+corner_rows $out "sample: hold over a 2^19-count frame" hold {drift_na}
+corner_rows $out "settling at the reading" settling {settle_max_us}
 
 puts "| term | figure | corner | value | unit | run |"
 puts "| --- | --- | --- | --- | --- | --- |"

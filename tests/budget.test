@@ -47,8 +47,11 @@ test budget-known "corner values, spreads and sample sigma of the known runs" -b
         [cell $output trip_mv "tt, sigma of 3 samples"] \
         [cell $output trip_mv "ff_hot, mean of 3 samples"] \
         [cell $output leak_1v5_pa ff_hot] \
-        [cell $output gain_error_pct "tt, sigma of 3 samples"]
-} -result {0 28 5 30 1 11 0.73 1}
+        [cell $output gain_error_pct "tt, sigma of 3 samples"] \
+        [cell $output step_mv "spread, ss_cold against tt"] \
+        [cell $output settle_max_us ff_hot] \
+        [cell $output drift_na "spread, ff_hot against tt"]
+} -result {0 28 5 30 1 11 0.73 1 0.02 8.3 0.09}
 
 test budget-order "the worst corner follows the values when they swap corners" -body {
     set folder [runs swapped]

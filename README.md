@@ -163,8 +163,8 @@ picture above.
 | vref | input | comparator reference, 1.5 V |
 | ibias | input | bias current, 100 nA into the pin |
 | col | output | column line, held between 0.5 and 2.5 V by the column ADC |
-| rst | input | reset, vdig level, active high |
-| az | input | idle-current sample, vdig level, active high (held low until the sample is built) |
+| rst | input | photodiode reset, vdig level, active high, from the logic's rst_pd |
+| az | input | idle-current sample, vdig level, active high, from the logic's az |
 | edge | output | comparator edge to the logic, vdig level |
 
 The logic (channel_logic) has these ports:
@@ -184,14 +184,30 @@ The logic (channel_logic) has these ports:
 
 ## Operation
 
-rst must stay high for at least 8 clocks (400 ns): this clears the latch, restores
-pd, lets edge fall through both level shifters and the two-flop synchroniser. az and
-rst_pd are defined from the first clock edge at which rst is sampled high, and
-rst_pd falls K + 1 clocks after the last one, which also flushes the synchroniser
-after power-up. An edge arriving te after the clock edge at which rst_pd falls gives
-count = floor(te x fclk) + 2. At the strobe the logic presents the count and the
-direct flag; a strobe before any edge presents 2^19 - 1 with direct low, which
-reads as dark. In direct mode the column ADC samples col at the strobe.
+Each frame starts with a reset. While az is high the amplifier regulates the idle
+mirror as in direct mode and the sampled sink takes M3's idle current: the hold
+capacitor is first pre-charged from nbias with the column switch still closed, the
+column switch then opens and the sink is diode-connected through its sample switch.
+At az's fall the sample switch opens first, then the amplifier returns to the
+comparator and the column switch closes. rst_pd holds pd at vrst for K = 4 clocks
+more. When rst_pd falls, pd ramps down and the comparator edge sets the mode latch;
+in direct mode the column carries Iph times the mirror's gain, and the sample's
+residue is the only offset left.
+
+| timing | minimum | set by |
+| --- | --- | --- |
+| rst width (N_az) | 260 clocks (13 us) | the sample settles within 0.05 nA (0.1 mV on the hold node) 10.4 to 10.8 us after a 10 uA frame at tt, ss_cold and ff_hot (sample bench, column at 1.5 V) |
+| first rst after power-up | 600 clocks (30 us) | the bias and the first sample settle 22.8 to 23.7 us after a 1 us supply ramp (sample bench) |
+| edge to strobe, direct reading | 10 us (200 clocks) | the column is within 0.1 nA of its final value 8.3 us after the edge at worst (settling bench, 8 nA, ff_hot) |
+| threshold count | 90 | between T(33 nA) and T(7.5 nA) with margin (channel bench) |
+
+az and rst_pd are defined from the first clock edge at which rst is sampled high,
+and rst_pd falls K + 1 clocks after the last one, which also flushes the
+synchroniser after power-up. An edge arriving te after the clock edge at which
+rst_pd falls gives count = floor(te x fclk) + 2. At the strobe the logic presents
+the count and the direct flag; a strobe before any edge presents 2^19 - 1 with
+direct low, which reads as dark. In direct mode the column ADC samples col at the
+strobe. The benches drive az and rst as the logic does (benches/timing.spice).
 
 The readings use one gain and offset fit made at typical (fit/constants.tcl):
 
@@ -212,11 +228,12 @@ make test       # the test command: builds, runs the fit and logic tests, then s
 
 Other targets: `make fit` refits the four constants at typical from the pwm and
 direct benches, `make lowend` runs the direct reading at 8, 20 and 30 nA over 30
-mismatch samples, `make blocks` runs the short bench of each leaf at tt
-(benches/blocks), `make cputime` times each bench at typical, and `make budget` runs
+mismatch samples, `make cputime` times each bench at typical, `make budget` runs
 the budget benches at tt, ss_cold and ff_hot with their mismatch samples and prints
-every figure of the error budget with its corner and run (about 9.7 minutes of CPU on
-two cores).
+every figure of the error budget with its corner and run, `make layout` and
+`make rules` draw the core and run the project's own rule scripts on it, and
+`make crossings` runs the crossing corners once, outside CI (doc/crossings.rst).
+The tools also include Magic and KLayout for the layout.
 
 ## Bench CPU time at typical
 
@@ -243,3 +260,4 @@ budget.
 - doc/error_budget.rst: the error budget of each reading with the simulated figures
 - doc/design_review.rst: the review findings and the run that covers each
 - doc/failures.rst: design failures met, with cause and fix
+- doc/crossings.rst: the crossing corners and the direct path's saturation margins
