@@ -41,7 +41,17 @@ let margin_fvf_cascode_mv = (@n.xch.xfvf.xmcf.nsg13_hv_nmos[vds] - @n.xch.xfvf.x
 let margin_fvf_sink_mv = (@n.xch.xfvf.xmbf.nsg13_hv_nmos[vds] - @n.xch.xfvf.xmbf.nsg13_hv_nmos[vdss]) * 1000
 let s4_drop_mv = abs(v(xch.xmirror.w) - v(col)) * 1000
 let s1_drop_mv = abs(v(xch.x) - v(pd)) * 1000
-print margin_m1_mv margin_m2_mv margin_m3_mv margin_m4_mv margin_sink_cascode_mv margin_sink_fixed_mv
-print margin_sink_held_mv margin_fvf_top_mv margin_fvf_cascode_mv margin_fvf_sink_mv s4_drop_mv s1_drop_mv
+print margin_m1_mv
+print margin_m2_mv
+print margin_m3_mv
+print margin_m4_mv
+print margin_sink_cascode_mv
+print margin_sink_fixed_mv
+print margin_sink_held_mv
+print margin_fvf_top_mv
+print margin_fvf_cascode_mv
+print margin_fvf_sink_mv
+print s4_drop_mv
+print s1_drop_mv
 .endc
 .end

@@ -12,6 +12,10 @@ set channel [open [file join $root benches channel.sp]]
 set body [split [read $channel] \n]
 close $channel
 set body [string map [list {$ROOT} $root] [join [lrange $body 1 end] \n]]
+if {![regexp -line {^\.param part=0$} $body]} {
+    puts stderr "channel_frames: benches/channel.sp has no '.param part=0' line"
+    exit 1
+}
 
 set joined [open [file join $env(SIGNOFF_DIR) frames.log] w]
 foreach part {1 2 3} {
@@ -20,8 +24,7 @@ foreach part {1 2 3} {
     puts $out "whole channel with the logic in d_cosim, part $part of the frames"
     puts $out ".include $env(SIGNOFF_HEADER)"
     puts $out ".include $env(SIGNOFF_NETLIST)"
-    puts $out ".param part=$part"
-    puts $out $body
+    puts $out [regsub -line {^\.param part=0$} $body ".param part=$part"]
     close $out
 
     set log [file join $env(SIGNOFF_DIR) part$part.log]
