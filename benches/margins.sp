@@ -39,8 +39,12 @@ let margin_sink_held_mv = (@n.xch.xmirror.xmbh.nsg13_hv_nmos[vds] - @n.xch.xmirr
 let margin_fvf_top_mv = (@n.xch.xfvf.xmtf.nsg13_hv_nmos[vds] - @n.xch.xfvf.xmtf.nsg13_hv_nmos[vdss]) * 1000
 let margin_fvf_cascode_mv = (@n.xch.xfvf.xmcf.nsg13_hv_nmos[vds] - @n.xch.xfvf.xmcf.nsg13_hv_nmos[vdss]) * 1000
 let margin_fvf_sink_mv = (@n.xch.xfvf.xmbf.nsg13_hv_nmos[vds] - @n.xch.xfvf.xmbf.nsg13_hv_nmos[vdss]) * 1000
-let s4_drop_mv = abs(v(xch.xmirror.w) - v(col)) * 1000
-let s1_drop_mv = abs(v(xch.x) - v(pd)) * 1000
+meas tran w_end find v(xch.xmirror.w) at=$&tstop
+meas tran col_end find v(col) at=$&tstop
+meas tran x_end find v(xch.x) at=$&tstop
+meas tran pd_end find v(pd) at=$&tstop
+let s4_drop_mv = abs(w_end - col_end) * 1000
+let s1_drop_mv = abs(x_end - pd_end) * 1000
 print margin_m1_mv
 print margin_m2_mv
 print margin_m3_mv

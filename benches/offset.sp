@@ -13,7 +13,9 @@ vpd pd 0 {vref}
 * configuration; the reset switch is on, but pd is held by vpd
 vrst_in rst 0 {vdig}
 
-.options method=gear reltol=1e-4
+* the hold node of the idle-current sample has no dc path with az low, and the dc
+* sweep ignores .ic, so every node gets a 1 TOhm shunt; it draws under 4 pA
+.options method=gear reltol=1e-4 rshunt=1e12
 .csparam vmid={vdd/2}
 .csparam vref_level={vref}
 .control

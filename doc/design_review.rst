@@ -87,7 +87,7 @@ netlists of the first cut, except C1; the run that made each is named.
        amplifier regulating the idle mirror as in direct mode, and subtracted
        while reading.
      - own row direct_mismatch, 30 samples at 8, 20 and 30 nA, column at 0.5 and
-       2.5 V, extracted core: 0.646 of the bound worst of 60 runs (``signoff run``),
+       2.5 V, extracted core: 0.680 of the bound worst of 60 runs (``signoff run``),
        against 4.15 before the sample.
    * - C2
      - A frame strobe before the comparator edge presents the running count, so a
@@ -123,9 +123,9 @@ unless another run is named.
        is pre-charged from nbias at az's rise, and the ramp that ends the
        pre-charge is discharged from nbias, so it waits for the bias. The
        minimum first reset after power-up is 600 clocks (30 us).
-     - sample bench: the hold node settles 22.8 to 23.7 us after power-up at
-       tt, ss_cold and ff_hot; startup row 0.217 of the bound worst with a
-       600-clock first reset; logic self-check (``make logic-test``).
+     - sample bench (``make budget``): the hold node settles 24.9 to 25.3 us
+       after power-up at tt, ss_cold and ff_hot; startup row 0.217 of the bound
+       worst with a 600-clock first reset; logic self-check (``make logic-test``).
    * - S2
      - CPU time of the clocked channel deck with an az phase before each frame.
      - medium
@@ -139,9 +139,9 @@ unless another run is named.
      - Minimum switch with a full-size dummy, both driven between vss and vsw
        (two NMOS diode drops, 1.51 to 1.75 V over the corners) rather than vdd,
        and a held half of 0.5 uS.
-     - sample bench: a step of 0.24 mV at ss_cold, 0.26 mV at tt and 0.27 mV at
-       ff_hot when the switch opens, about 0.13 nA with a spread of 0.01 nA;
-       own row direct_mismatch.
+     - sample bench (``make budget``): a step of 0.47 mV at ss_cold, 0.53 mV at
+       tt and 0.59 mV at ff_hot when the switch opens, about 0.27 nA with a
+       spread of 0.03 nA; own row direct_mismatch.
    * - S4
      - Sampled noise of the held sink, invisible to transient benches.
      - medium
@@ -192,7 +192,8 @@ unless another run is named.
      - medium
      - Frames at 7.5 and 33 nA, dim frames at 3.5 nA, and each count's margin to
        the threshold printed.
-     - channel bench, row mode_flag.
+     - channel bench, row mode_flag: no wrong flag at any corner, counts 43 to
+       337 away from the threshold of 90.
    * - D7
      - Budget figures from block decks fixed at tt.
      - medium
@@ -214,7 +215,9 @@ unless another run is named.
      - low
      - The reset switch is driven by rst_sw, rst_hv gated by direct_b, so it
        closes only after the latch is cleared and S1 is open.
-     - channel bench, figure vrst_excursion at the reset after the 10 uA frame.
+     - channel bench, figure vrst_excursion at the reset after the 10 uA frame:
+       23 mV at tt, 26 mV at ss_cold, 37 mV at ff_hot, the charge of pd taken
+       back from x's level through the reset switch.
 
 Checked and found sound by the first review: the signal polarity of the direct
 loop, the threshold count between T(30 nA) and T(8 nA) with margin, the 19-bit

@@ -164,3 +164,16 @@ the 5 minute bound on one run. Two decks did not suffice either: the first four
 frames alone passed 5 minutes. The channel bench is now a command
 (scripts/channel_frames.tcl) that runs the frames as three decks, each from its own
 power-up, and prints the figures of their joined records.
+
+M4 out of saturation at 3.0 V and 70 C
+--------------------------------------
+At 10 uA with the column at 2.5 V and a 3.0 V supply, the cascode M4 has its
+drain-source voltage 20 to 25 mV below its saturation voltage at 70 C for every
+process, and 37 to 42 mV above it at 0 C, against the 50 mV margin the direct path
+is to keep (``make crossings``, margins bench on the schematic, doc/crossings.rst).
+x sits about 0.26 V below vdd there, and the column switch's drop and M4's
+saturation voltage of about 0.2 V at 10 uA leave no room above a 2.5 V column. The
+direct reading still meets its row at ss_hot and at the three locked corners. Not
+fixed yet: a wider M4 lowers its saturation voltage but adds capacitance at z, which
+sets the mirror loop's second pole, and at w, which the sample shares with the hold
+capacitor; the item stands in the pending list.

@@ -36,36 +36,48 @@ SystemVerilog (rtl/), simulated inside ngspice through d_cosim and Icarus.
 
 ## Results
 
-Every analog figure comes from the schematic netlists (ngspice 45, the kit's models
-as installed), since no block is drawn yet. Limits are the specification's.
+The core blocks (amp, fvf and mirror) are simulated from their extracted layouts
+(capacitance only); pd_reset and mode_switch from their schematics, with estimated
+loads on the routing between the leaves. ngspice 45 runs the kit's models as
+installed. Limits are the specification's.
 
-All figures below are from the `signoff run signoff/channel.toml` that `make test`
-ran from a clean clone of this revision (verdict SIGNOFF OPEN: every failing item
-is on the pending list).
+All figures below are from the `signoff run signoff/channel.toml` that `.ci/run`
+(through `make test`) ran from a clean clone of this revision, verdict SIGNOFF OPEN:
+every failing item is on the pending list. `signoff run signoff/core.toml` in the
+same run ended SIGNOFF PASS.
 
 | figure | row | limit | worst | corner | source |
 | --- | --- | --- | --- | --- | --- |
-| PWM reading error, 20 pA to 30 nA | pwm_reading | at most 5 % | 1.50 % (0.84 % tt, 0.69 % ss_cold) | ff_hot | schematic |
-| direct reading error over its bound, 8 nA to 10 uA, column at 0.5 and 2.5 V | direct_reading | at most 1 | 0.072 | ff_hot, 0.5 V | schematic |
-| wrong mode flags | mode_flag | 0 | 0 | all | schematic with logic |
-| whole channel reading error over its bound | function_typical | at most 1 | 0.061 | tt | schematic with logic |
-| whole channel reading error over its bound | function | at most 1 | 0.103 | ss_cold | schematic with logic |
-| first frame after a supply ramp, error over its bound | startup | at most 1 | 0.0006 | tt | schematic |
-| mirror gain error at 1 uA, sigma of 30 samples | mirror_mismatch | at most 2 % | 1.20 % | tt | schematic |
-| mirror loop phase margin, 30 nA and 10 uA, column at both ends | mirror_loop_pm | at least 55 deg | 72.6 deg | ff_hot, 30 nA | schematic |
-| FVF loop phase margin, 8 nA and 10 uA | fvf_loop_pm | at least 45 deg | 68.4 deg | ff_hot, 10 uA | schematic |
-| analog supply power in the dark | dark_power | at most 30 uW | 11.3 uW | tt | schematic |
-| PWM reading error at 5 pA, 70 C (stretch) | pwm_dim | at most 10 % | 6.83 % | ff_hot | schematic |
-| count presented by a strobe before any edge | dark_frame (own) | 524287 | 524287 | tt | schematic with logic |
-| direct reading at 8, 20, 30 nA under mismatch, every sample | direct_mismatch (own) | at most 1 | 4.15, not met | tt | schematic |
+| PWM reading error, 20 pA to 30 nA | pwm_reading | at most 5 % | 1.53 % (0.85 % at best) | ff_hot | extracted core |
+| direct reading error over its bound, 8 nA to 10 uA, column at 0.5 and 2.5 V | direct_reading | at most 1 | 0.390 | ss_cold, 0.5 V | extracted core |
+| wrong mode flags | mode_flag | 0 | 0 | all | extracted core with logic |
+| whole channel reading error over its bound | function_typical | at most 1 | 0.032 | tt | extracted core with logic |
+| whole channel reading error over its bound | function | at most 1 | 0.127 | ss_cold | extracted core with logic |
+| first frames after a 1 us supply ramp (1 nA and 1 uA), error over its bound | startup | at most 1 | 0.217 | tt | extracted core |
+| first frames whose edge is high before rst_pd falls | startup_edge (own) | 0 | 0 | all | extracted core |
+| mirror gain error at 1 uA, sigma of 30 samples | mirror_mismatch | at most 2 % | 0.83 % | tt | extracted core |
+| mirror loop phase margin, 30 nA and 10 uA, column at both ends | mirror_loop_pm | at least 55 deg | 70.6 deg | ff_hot, 30 nA | extracted core |
+| FVF loop phase margin, 8 nA and 10 uA | fvf_loop_pm | at least 45 deg | 64.4 deg | ff_hot, 10 uA | extracted core |
+| analog supply power in the dark | dark_power | at most 30 uW | 13.3 uW | tt | extracted core |
+| PWM reading error at 5 pA, 70 C (stretch) | pwm_dim | at most 10 % | 3.96 % | ff_hot | extracted core |
+| count presented by a strobe before any edge | dark_frame (own) | 524287 | 524287 | tt | extracted core with logic |
+| direct reading at 8, 20, 30 nA under mismatch, every sample | direct_mismatch (own) | at most 1 | 0.680 | tt, 0.5 V | extracted core |
+| PWM reading at 20 pA, 1 nA, 30 nA under mismatch, every sample | pwm_mismatch (own) | at most 5 % | 3.89 % | tt | extracted core |
+| lowest pd after the edge, 8 nA to 10 uA | pd_undershoot (own) | at least -0.2 V | 0.101 V | ss_cold, 0.5 V | extracted core |
+| direct reading at 8 nA at the end of a 2^19-count frame | hold (own) | at most 1 | 0.575 | ff_hot | extracted core |
 | model against transistors | model_agreement | at most 1 | not built | | |
 | logic bench, reset test, flow slack and violations | logic_bench, logic_reset, flow_* | | not built | | |
 
-The comparator delay on the 30 nA ramp (review finding R4) is 30.1 ns at tt,
-28.6 ns at ss_cold and 32.5 ns at ff_hot (pwm bench, same run).
+The comparator delay on the 30 nA ramp is 36.9 ns at tt, 35.7 ns at ss_cold and
+38.6 ns at ff_hot (pwm bench, same run). The vrst excursion at the reset after the
+channel bench's 10 uA frame is 23 mV at tt, 26 mV at ss_cold and 37 mV at ff_hot.
+Both planted faults of this configuration and of signoff/core.toml are caught in the
+same run: the Miller switch driven with the wrong polarity fails mirror_loop_pm, and
+the dropped substrate tie fails `make rules`.
 
-The rows that stand open, with their reasons and best figures, are in
-signoff/pending, which CI prints.
+The rows and items that stand open, with their reasons and best figures, are in
+signoff/pending, which CI prints. The crossing corners are recorded in
+doc/crossings.rst.
 
 ## Layout
 
@@ -136,11 +148,11 @@ column current between connect and the step is -0.31 nA at tt, -0.28 nA at ss_co
 and -0.34 nA at ff_hot, against -0.15, -0.14 and -0.18 nA on the schematic. With the
 0.25 fF from w to hold taken out of a copy of the extracted netlist, the tt figure
 is -0.19 nA, so most of the difference is w's step at connect coupling onto the
-0.5 pF hold node. Each row was
-run alone with `signoff sim signoff/core.toml BENCH --corner CORNER -j 2` after
-`signoff extract signoff/core.toml mirror`. The amp_delay and fvf_drop figures are
-from the earlier run, because neither block nor its bench has changed since, and no
-full `signoff run` of the spec group has been made.
+0.5 pF hold node. The dark column current figures come from single runs of the
+bench with `signoff sim signoff/core.toml core_mirror --corner CORNER -j 2`, on the
+extracted netlist and with --schematic. The row figures in the table are those of
+the `signoff run signoff/core.toml` that `.ci/run` ran from a clean clone (SIGNOFF
+PASS: drc, lvs, pex, the three rows and the dropped-tie fault).
 
 Two of the kit's rules are also measured by the project's own KLayout DRC scripts
 (rules/), run by `make rules` on every drawn block: LU.b (every part of an N+ area
@@ -196,10 +208,10 @@ residue is the only offset left.
 
 | timing | minimum | set by |
 | --- | --- | --- |
-| rst width (N_az) | 260 clocks (13 us) | the sample settles within 0.05 nA (0.1 mV on the hold node) 10.4 to 10.8 us after a 10 uA frame at tt, ss_cold and ff_hot (sample bench, column at 1.5 V) |
-| first rst after power-up | 600 clocks (30 us) | the bias and the first sample settle 22.8 to 23.7 us after a 1 us supply ramp (sample bench) |
-| edge to strobe, direct reading | 10 us (200 clocks) | the column is within 0.1 nA of its final value 8.3 us after the edge at worst (settling bench, 8 nA, ff_hot) |
-| threshold count | 90 | between T(33 nA) and T(7.5 nA) with margin (channel bench) |
+| rst width (N_az) | 260 clocks (13 us) | the sample settles within 0.05 nA (0.1 mV on the hold node) 11.2 to 11.6 us after a 10 uA frame at tt, ss_cold and ff_hot (sample bench, `make budget`, column at 1.5 V) |
+| first rst after power-up | 600 clocks (30 us) | the bias and the first sample settle 24.9 to 25.3 us after a 1 us supply ramp (sample bench, `make budget`) |
+| edge to strobe, direct reading | 10 us (200 clocks) | the column is within 0.1 nA of its final value 8.3 us after the edge at worst (settling bench, `make budget`, 8 nA, ff_hot) |
+| threshold count | 90 | every channel frame outside 8 to 30 nA counts at least 43 clocks away from it (channel bench, every corner) |
 
 az and rst_pd are defined from the first clock edge at which rst is sampled high,
 and rst_pd falls K + 1 clocks after the last one, which also flushes the
@@ -237,23 +249,28 @@ The tools also include Magic and KLayout for the layout.
 
 ## Bench CPU time at typical
 
-CPU time of each bench's nominal runs at tt, from `make cputime` on this revision
-(one ngspice thread a run, signoff's own start of about a second included).
+CPU time of each bench's nominal runs at tt, taken as `make cputime` takes it
+(`/usr/bin/time` around `signoff sim signoff/channel.toml BENCH --corner tt
+--samples 0`, signoff's own start included), with the ten benches run side by side
+on this revision. One ngspice thread a run.
 
 | bench | runs at tt | CPU time |
 | --- | --- | --- |
-| pwm | 1 (9 inputs, 20 pA to 30 nA) | 74.6 s |
-| pwm_dim | 1 (5 pA, 70 C) | 85.1 s |
-| direct | 2 (column at 0.5 and 2.5 V, 5 inputs each) | 51.0 s |
-| channel | 1 (7 clocked frames, 239 us, logic in d_cosim) | 254.9 s |
-| startup | 1 | 11.5 s |
-| mirror | 1 (one sample; the row runs 30) | 6.2 s |
-| loop | 4 (30 nA and 10 uA, column at both ends) | 17.6 s |
-| fvf | 2 (8 nA and 10 uA) | 8.2 s |
-| dark | 1 | 3.1 s |
+| pwm | 1 (9 inputs, 20 pA to 30 nA) | 259.1 s |
+| pwm_dim | 1 (5 pA, 70 C) | 214.3 s |
+| direct | 2 (column at 0.5 and 2.5 V, 5 inputs each) | 200.7 s |
+| channel | 3 decks (194.6, 173.2 and 166.9 s), logic in d_cosim | 537.3 s |
+| startup | 1 | 55.3 s |
+| hold | 1 | 81.8 s |
+| mirror | 1 (one sample; the row runs 30) | 19.6 s |
+| loop | 4 (30 nA and 10 uA, column at both ends) | 15.5 s |
+| fvf | 2 (8 nA and 10 uA) | 3.7 s |
+| dark | 1 | 16.2 s |
 
-The longest single run is the channel bench, 4.2 minutes against the 5 minute
-budget.
+The longest single run is the pwm deck, 4.3 minutes against the 5 minute budget;
+the channel's longest deck takes 3.2 minutes. The whole `.ci/run` from a clean
+clone took 47.8 minutes of wall time on 8 cores, with other simulations sharing the
+machine, against the 30 minutes aimed at.
 
 ## Documents
 
