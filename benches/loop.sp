@@ -8,12 +8,12 @@ xcore y y out reg core
 vinject reg out dc 0 ac 1
 iinject 0 out dc 0 ac 0
 
-* newton lands on the mode latch's metastable point or fails outright without a
-* shunt on every node; 300 gohm draws about 10 pa, far below the 108 na the loops carry
 * the shunt gate's level at the input current, so that newton starts near it
 .param ystart={iph > 1u ? vdd-0.86 : vdd-0.45}
 .nodeset v(y)={ystart} v(xcore.xmirror.boost)=0
 
+* newton lands on the mode latch's metastable point or fails outright without a
+* shunt on every node; 300 gohm draws about 10 pa, far below the 108 na the loops carry
 .options rshunt=3e11
 .csparam vmid={vdd/2}
 .control
