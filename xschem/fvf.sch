@@ -81,13 +81,13 @@ C {devices/lab_pin.sym} 680 600 0 0 {name=l74 sig_type=std_logic lab=nbias}
 C {devices/lab_pin.sym} 720 630 0 1 {name=l75 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 720 600 0 1 {name=l76 sig_type=std_logic lab=vss}
 T {part of the MBG stack} 770 590 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 700 -200 0 0 {name=MPB l=10u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 700 -200 0 0 {name=MPB l=6u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 720 -230 0 1 {name=l15 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 680 -200 0 0 {name=l16 sig_type=std_logic lab=gate_bias}
 C {devices/lab_pin.sym} 720 -170 0 1 {name=l17 sig_type=std_logic lab=gate_bias}
 C {devices/lab_pin.sym} 720 -200 0 1 {name=l18 sig_type=std_logic lab=vdd}
-T {long, strong inversion sets vdd - x} 770 -210 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1400 -200 0 0 {name=MPC l=10u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {strong inversion, 6u puts x where M2 and M4 both keep 50 mV at 3.0 V} 770 -210 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1400 -200 0 0 {name=MPC l=6u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1420 -230 0 1 {name=l19 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1380 -200 0 0 {name=l20 sig_type=std_logic lab=gate_bias}
 C {devices/lab_pin.sym} 1420 -170 0 1 {name=l21 sig_type=std_logic lab=ncas}
@@ -129,12 +129,12 @@ C {devices/lab_pin.sym} 2080 -40 0 0 {name=l32 sig_type=std_logic lab=gate_bias}
 C {devices/lab_pin.sym} 2120 -10 0 1 {name=l33 sig_type=std_logic lab=sink_top}
 C {devices/lab_pin.sym} 2120 -40 0 1 {name=l34 sig_type=std_logic lab=vss}
 T {splits vds of MCF against impact ionization} 2170 -50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2100 120 0 0 {name=MCF l=1u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2100 120 0 0 {name=MCF l=1u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2120 90 0 1 {name=l35 sig_type=std_logic lab=sink_top}
 C {devices/lab_pin.sym} 2080 120 0 0 {name=l36 sig_type=std_logic lab=ncas}
 C {devices/lab_pin.sym} 2120 150 0 1 {name=l37 sig_type=std_logic lab=sink_mid}
 C {devices/lab_pin.sym} 2120 120 0 1 {name=l38 sig_type=std_logic lab=vss}
-T {weak inversion for a low saturation voltage} 2170 110 0 0 0.2 0.2 {}
+T {wide, lifts the sink stack 50 mV clear of saturation} 2170 110 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2100 280 0 0 {name=MBF l=10u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2120 250 0 1 {name=l39 sig_type=std_logic lab=sink_mid}
 C {devices/lab_pin.sym} 2080 280 0 0 {name=l40 sig_type=std_logic lab=nbias}

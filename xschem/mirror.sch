@@ -18,24 +18,24 @@ C {devices/ipin.sym} -400 -500 0 0 {name=p11 lab=connect}
 C {devices/ipin.sym} -400 -470 0 0 {name=p12 lab=connect_b}
 C {devices/iopin.sym} -400 -440 0 0 {name=p13 lab=vdd}
 C {devices/iopin.sym} -400 -410 0 0 {name=p14 lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 -800 0 0 {name=M2 l=3.2u w=48u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 -800 0 0 {name=M2 l=2.8u w=56u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 -830 0 1 {name=l1 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} -20 -800 0 0 {name=l2 sig_type=std_logic lab=y}
 C {devices/lab_pin.sym} 20 -770 0 1 {name=l3 sig_type=std_logic lab=x}
 C {devices/lab_pin.sym} 20 -800 0 1 {name=l4 sig_type=std_logic lab=vdd}
-T {154 um2 at W/L 15 for matching and headroom} 70 -810 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 -640 0 0 {name=M3 l=3.2u w=48u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {157 um2 for matching, W/L 20 for 50 mV headroom at 10 uA and 3.0 V} 70 -810 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 -640 0 0 {name=M3 l=2.8u w=56u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 -670 0 1 {name=l5 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} -20 -640 0 0 {name=l6 sig_type=std_logic lab=y}
 C {devices/lab_pin.sym} 20 -610 0 1 {name=l7 sig_type=std_logic lab=z}
 C {devices/lab_pin.sym} 20 -640 0 1 {name=l8 sig_type=std_logic lab=vdd}
 T {same as M2, common centroid} 70 -650 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 -480 0 0 {name=M4 l=0.5u w=20u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 -480 0 0 {name=M4 l=0.5u w=80u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 -510 0 1 {name=l9 sig_type=std_logic lab=z}
 C {devices/lab_pin.sym} -20 -480 0 0 {name=l10 sig_type=std_logic lab=reg}
 C {devices/lab_pin.sym} 20 -450 0 1 {name=l11 sig_type=std_logic lab=w}
 C {devices/lab_pin.sym} 20 -480 0 1 {name=l12 sig_type=std_logic lab=vdd}
-T {wide, saturated at 10 uA with 0.23 V} 70 -490 0 0 0.2 0.2 {}
+T {wide, 50 mV clear of saturation at 10 uA, column at 2.5 V} 70 -490 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 -320 0 0 {name=MSN l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 -350 0 1 {name=l13 sig_type=std_logic lab=w}
 C {devices/lab_pin.sym} -20 -320 0 0 {name=l14 sig_type=std_logic lab=connect}
@@ -48,7 +48,7 @@ C {devices/lab_pin.sym} -20 -160 0 0 {name=l18 sig_type=std_logic lab=connect_b}
 C {devices/lab_pin.sym} 20 -130 0 1 {name=l19 sig_type=std_logic lab=w}
 C {devices/lab_pin.sym} 20 -160 0 1 {name=l20 sig_type=std_logic lab=vdd}
 T {column switch pmos, under 30 mV at 10 uA and vcol 2.5 V} 70 -170 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=MCS l=1u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=MCS l=1u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=l21 sig_type=std_logic lab=w}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l22 sig_type=std_logic lab=ncas}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l23 sig_type=std_logic lab=sink_mid}
