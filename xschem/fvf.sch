@@ -11,7 +11,7 @@ C {devices/opin.sym} -400 -310 0 0 {name=p4 lab=nbias}
 C {devices/opin.sym} -400 -280 0 0 {name=p5 lab=ncas}
 C {devices/iopin.sym} -400 -250 0 0 {name=p6 lab=vdd}
 C {devices/iopin.sym} -400 -220 0 0 {name=p7 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 -200 0 0 {name=MCD l=1u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 -200 0 0 {name=MCD l=0.5u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 -230 0 1 {name=l1 sig_type=std_logic lab=ibias}
 C {devices/lab_pin.sym} -20 -200 0 0 {name=l2 sig_type=std_logic lab=ncas}
 C {devices/lab_pin.sym} 20 -170 0 1 {name=l3 sig_type=std_logic lab=diode_mid}
@@ -129,12 +129,12 @@ C {devices/lab_pin.sym} 2080 -40 0 0 {name=l32 sig_type=std_logic lab=gate_bias}
 C {devices/lab_pin.sym} 2120 -10 0 1 {name=l33 sig_type=std_logic lab=sink_top}
 C {devices/lab_pin.sym} 2120 -40 0 1 {name=l34 sig_type=std_logic lab=vss}
 T {splits vds of MCF against impact ionization} 2170 -50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2100 120 0 0 {name=MCF l=1u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2100 120 0 0 {name=MCF l=0.5u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2120 90 0 1 {name=l35 sig_type=std_logic lab=sink_top}
 C {devices/lab_pin.sym} 2080 120 0 0 {name=l36 sig_type=std_logic lab=ncas}
 C {devices/lab_pin.sym} 2120 150 0 1 {name=l37 sig_type=std_logic lab=sink_mid}
 C {devices/lab_pin.sym} 2120 120 0 1 {name=l38 sig_type=std_logic lab=vss}
-T {wide, lifts the sink stack 50 mV clear of saturation} 2170 110 0 0 0.2 0.2 {}
+T {short, lifts the sink stack 50 mV clear of saturation} 2170 110 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2100 280 0 0 {name=MBF l=10u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2120 250 0 1 {name=l39 sig_type=std_logic lab=sink_mid}
 C {devices/lab_pin.sym} 2080 280 0 0 {name=l40 sig_type=std_logic lab=nbias}
