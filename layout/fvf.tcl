@@ -155,14 +155,14 @@ rect metal1 [expr {$spine - 0.15}] 2.2 [expr {$spine + 0.15}] 24.0
 lassign [stack MBF 5 6.0 4 sink_mid nbias] mbf_left mbf_right sink_gate
 to_spine $mbf_right 6.0
 set mtf [mos MTF nmos $follower_x 6.0 4 1 top]
-set mcf [mos MCF nmos $cascode_x 6.0 4 1 top]
+set mcf [mos MCF nmos $cascode_x 6.0 4 0.5 top]
 jumper [dict get $mtf right] [dict get $mcf left] 6.0
 jumper [dict get $mcf right] $mbf_left 6.0
 
 # bias diode: MCD (gate pad below, so ibias can leave its drain upwards), then the MBD stack
 lassign [stack MBD 5 12.0 4 diode_mid ibias] mbd_left mbd_right diode_gate
 to_spine $mbd_right 12.0
-set mcd [mos MCD nmos $cascode_x 12.0 4 1 bottom]
+set mcd [mos MCD nmos $cascode_x 12.0 4 0.5 bottom]
 jumper [dict get $mcd right] $mbd_left 12.0
 
 # gate bias copy
@@ -176,8 +176,8 @@ rect metal2 5.9 [expr {$ncas_gate - 0.25}] 8.11 [expr {$ncas_gate + 0.25}]
 rect metal2 [expr {$mx_left - 0.1}] 23.5 8.2 [expr {$ncas_gate + 0.25}]
 
 # pmos: gate bias diode MPB, ncas source MPC, follower M1; gates down
-set mpb [mos MPB pmos 72.0 26.5 1 10 bottom]
-set mpc [mos MPC pmos 84.0 26.5 1 10 bottom]
+set mpb [mos MPB pmos 72.0 26.5 1 6 bottom]
+set mpc [mos MPC pmos 84.0 26.5 1 6 bottom]
 set m1 [mos M1 pmos 92.0 22.0 10 0.5 bottom]
 tie well 66.1 28.0 93.4 28.5
 rect nwell 65.45 16.0 94.05 29.2
@@ -230,6 +230,12 @@ set pad [dict get $mcf pad]
 rect metal3 [expr {$cascode_x - 0.15}] [expr {$pad - 0.15}] [expr {$cascode_x + 0.15}] [expr {$ncas_gate + 0.15}]
 via 2 $cascode_x $pad
 via 2 $cascode_x [dict get $mcd pad]
+
+# the short gates' pads alone are under metal2's minimum area; grown away from the strips
+rect metal2 [expr {$cascode_x - 0.15}] [expr {$pad - 0.15}] [expr {$cascode_x + 0.15}] [expr {$pad + 0.35}]
+set y [dict get $mcd pad]
+rect metal2 [expr {$cascode_x - 0.15}] [expr {$y - 0.35}] [expr {$cascode_x + 0.15}] [expr {$y + 0.15}]
+
 via 2 $cascode_x $ncas_gate
 via 2 51.8 $ncas_gate
 set x [dict get $mpc left]
