@@ -159,9 +159,54 @@ into 0.5 nA.
      - worst 0.390 of the bound, at ss_cold with the column at 0.5 V (direct
        bench, row direct_reading, ``signoff run``)
 
-Noise is kept apart from this static budget. The sample freezes the sink's and the
-mirror's noise for a frame; its estimate from a .noise run of the az configuration
-has not been run yet and stands in the pending list.
+Noise is kept apart from this static budget. When the sample switch opens, the
+noise on the hold node is frozen for the frame, and the held half's gm turns it
+into an error of the direct reading. ngspice has no periodic noise analysis and its
+devices are silent in transient, so the figure is an estimate from .noise. The
+sample_noise bench holds the whole channel in the az configuration at dc (az and
+rst high) and integrates the output noise of the hold node from the frame rate
+(38.1 Hz, since slower noise is in the sample and the reading alike) to 1 GHz. The
+hold node's noise falls off above about 100 kHz, and less than 1 % of the integral
+lies above 10 MHz. The result is multiplied by the held half's gm, taken as the
+hold node's move for a dc step of 1 nA either way into the sink's drain, at the
+operating point that the held half keeps while reading. The figures are from
+``signoff sim signoff/channel.toml sample_noise --corner tt,ss_cold,ff_hot
+--samples 0 -j 3 --out build/budget/corners_noise`` on the extracted core, and
+``make budget`` runs the bench with the others.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - hold node, rms
+     - held half gm
+     - sampled noise, rms
+   * - tt
+     - 238 uV
+     - 0.504 uS
+     - 0.120 nA
+   * - ss_cold
+     - 226 uV
+     - 0.517 uS
+     - 0.117 nA
+   * - ff_hot
+     - 256 uV
+     - 0.475 uS
+     - 0.122 nA
+
+The estimate is 17 to 22 % over the aim of about 0.1 nA rms at every corner. Two
+thirds of the noise power is the channel noise of M2 and M3, which the FVF loop and
+the mirror copy onto the sink's current. The FVF's bias sink gives 13 %, the held
+and fixed halves of the sink 16 to 19 % together, and flicker noise about 1 %.
+
+The kit's PSP model gives a fully-on thick-oxide NMOS negative thermal noise in
+.noise. The sample switch is not fully on, since its gate sits at vsw (1.65 V at tt,
+0.9 V above the hold node). Its own term, read per
+device from the noise vectors (a copy of the bench deck that writes them out), is
+positive at every corner, 11.6 to 14.5 uV or 0.3 % of the power, and within 1 % of
+4kT times its measured conductance on its path to the hold node, which the bench
+prints as switch_noise_uv. The .noise total is therefore used as simulated, with no
+term replaced.
 
 Mismatch
 --------

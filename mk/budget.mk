@@ -1,6 +1,6 @@
 BUDGET_OUT := build/budget
 BUDGET_CORNERS := tt,ss_cold,ff_hot
-BUDGET_BENCHES := comparator offset injection pd_node leakage gain sample hold settling
+BUDGET_BENCHES := comparator offset injection pd_node leakage gain sample sample_noise hold settling
 BUDGET_JOBS ?= 2
 
 .PHONY: budget budget-runs budget-table

@@ -3,7 +3,7 @@
 package require Tcl 8.6
 
 set corners {tt ss_cold ff_hot}
-set units {ns ns us us mv mV pct % pa pA ff fF fc fC na nA}
+set units {ns ns us us mv mV uv uV pct % pa pA ff fF fc fC na nA microsiemens uS}
 
 proc fail {message} {
     puts stderr "budget: $message"
@@ -101,17 +101,29 @@ proc row {term figure corner value run} {
     lappend ::rows [list $term $figure $corner [format %.4g $value] [unit $figure] $run]
 }
 
+# one figure at every corner
+proc corner_figures {out term bench name} {
+    set values [dict create]
+    foreach corner $::corners {
+        set value [corner_value $out $bench $corner $name]
+        dict set values $corner $value
+        row $term $name $corner $value [file dirname [corner_log $out $bench $corner]]
+    }
+    return $values
+}
+
 # corner figures with their spread from tt
 proc corner_rows {out term bench names} {
     foreach name $names {
-        set values [dict create]
-        foreach corner $::corners {
-            set value [corner_value $out $bench $corner $name]
-            dict set values $corner $value
-            row $term $name $corner $value [file dirname [corner_log $out $bench $corner]]
-        }
-        lassign [spread $values] corner distance
+        lassign [spread [corner_figures $out $term $bench $name]] corner distance
         row $term $name "spread, $corner against tt" $distance "$bench at tt and $corner"
+    }
+}
+
+# rms figures stand at each corner on their own, with no spread
+proc noise_rows {out term bench names} {
+    foreach name $names {
+        corner_figures $out $term $bench $name
     }
 }
 
@@ -150,6 +162,8 @@ sample_rows $out mirror "mirror gain, random" mirror gain_error_pct tt $expected
 corner_rows $out "sample: switch charge, step of the hold node" sample {step_mv}
 corner_rows $out "sample: settling in az" sample {settle_us first_reset_us}
 corner_rows $out "sample: hold over a 2^19-count frame" hold {drift_na}
+noise_rows $out "sample: noise frozen at the hold node, rms (.noise estimate)" sample_noise \
+    {hold_noise_uv switch_noise_uv held_gm_microsiemens sample_noise_na}
 corner_rows $out "settling at the reading" settling {settle_max_us}
 
 puts "| term | figure | corner | value | unit | run |"

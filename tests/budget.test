@@ -22,12 +22,12 @@ proc budget {folder} {
     return [list $status $output]
 }
 
-# value of one row, by figure and corner
-proc cell {output figure corner} {
+# value of one row, by figure and corner, or another column of it
+proc cell {output figure corner {column 4}} {
     foreach line [split $output \n] {
         set fields [lmap field [split $line |] {string trim $field}]
         if {[lindex $fields 2] eq $figure && [lindex $fields 3] eq $corner} {
-            return [lindex $fields 4]
+            return [lindex $fields $column]
         }
     }
     error "no row $figure at $corner in: $output"
@@ -100,6 +100,37 @@ test budget-twice "a figure printed twice in one run fails" -body {
     set folder [runs twice]
     write [file join $folder mirror spec mirror tt_sample_1 run.log] \
         "gain_error_pct = 1.0\ngain_error_pct = 2.0"
+    lindex [budget $folder] 0
+} -result 1
+
+test budget-noise "noise figures at each corner, in their units, with no spread" -body {
+    lassign [budget $known] status output
+    list $status [cell $output sample_noise_na tt] [cell $output sample_noise_na ss_cold] \
+        [cell $output sample_noise_na ff_hot] [cell $output sample_noise_na ff_hot 5] \
+        [cell $output hold_noise_uv ss_cold 5] [cell $output held_gm_microsiemens ff_hot] \
+        [cell $output held_gm_microsiemens tt 5] \
+        [regexp {sample_noise_na \| spread} $output]
+} -result {0 0.12 0.1144 0.1248 nA uV 0.48 uS 0}
+
+test budget-noise-missing "a noise run without its figure fails and names it" -body {
+    set folder [runs noise_missing]
+    write [file join $folder corners spec sample_noise ss_cold run.log] \
+        "hold_noise_uv = 220\nswitch_noise_uv = 11\nheld_gm_microsiemens = 0.52\nError: no such vector gm"
+    lassign [budget $folder] status output
+    list $status [string match "*no figure sample_noise_na*" $output]
+} -result {1 1}
+
+test budget-noise-garbled "a noise figure that is not a number fails and names it" -body {
+    set folder [runs noise_garbled]
+    write [file join $folder corners spec sample_noise ff_hot run.log] \
+        "hold_noise_uv = 260\nswitch_noise_uv = 15\nheld_gm_microsiemens = 0.48\nsample_noise_na = -nan"
+    lassign [budget $folder] status output
+    list $status [string match "*sample_noise_na is not a number*" $output]
+} -result {1 1}
+
+test budget-noise-no-run "a corner without its noise run fails" -body {
+    set folder [runs noise_no_run]
+    file delete -force [file join $folder corners spec sample_noise tt]
     lindex [budget $folder] 0
 } -result 1
 
