@@ -30,7 +30,7 @@ while index lt length(currents)
   alterparam iph = $&iph_value
   reset
   let tstop = release + 0.2u + 1.6 * 72f / iph_value + edge_to_strobe
-  tran 5n $&tstop 0 5n
+  tran 10n $&tstop 0 10n
 
   let t_start = -1
   meas tran t_start when v(rst)=$&vmid fall=1
