@@ -173,7 +173,39 @@ process, and 37 to 42 mV above it at 0 C, against the 50 mV margin the direct pa
 is to keep (``make crossings``, margins bench on the schematic, doc/crossings.rst).
 x sits about 0.26 V below vdd there, and the column switch's drop and M4's
 saturation voltage of about 0.2 V at 10 uA leave no room above a 2.5 V column. The
-direct reading still meets its row at ss_hot and at the three locked corners. Not
-fixed yet: a wider M4 lowers its saturation voltage but adds capacitance at z, which
-sets the mirror loop's second pole, and at w, which the sample shares with the hold
-capacitor; the item stands in the pending list.
+direct reading still met its row at ss_hot and at the three locked corners.
+
+The fix shares the 0.45 V between vdd and the column node anew. M2 and M3 went to
+56 um by 2.8 um (W/L 20 at about the same area, so their matching and the
+capacitance on y stay), which lowers their saturation voltage by about 16 mV, and
+M4 to 80 um in eight fingers, which lowers its own by about 25 mV. The FVF's gate
+bias diodes MPB and MPC went from 10 um to 6 um length, which moves x up by about
+45 mV, so the headroom gained at M2 passes to M4. Narrowing the follower M1 moved x
+as well, but slowed the column's settling after a 10 uA edge from 1.5 to 4.5 us, and
+a 120 um M4 lengthened the idle-current sample by 0.8 us, so neither was kept. The
+three sink cascodes (MCS, MCF and the bias diode's MCD) went from 4 um by 1 um to
+4 um by 0.5 um, which lifts the drain ends of the long sink stacks by about 20 mV.
+The lowest margin at 3.0 V is now 56 mV (M2, ss, 0 C), 57 mV at M4 (ff, 70 C) and
+57 mV at the FVF sink (ss, 70 C), on the schematic (``make crossings``,
+doc/crossings.rst). The FVF's drop at 100 nA is 0.215 V at ss_cold against its
+0.2 V floor (core_fvf bench, schematic).
+
+Leakage into pd at ff_hot over its share
+----------------------------------------
+The first cut leaked 0.73 pA into pd at ff_hot with pd at 1.5 V, against the error
+budget's 0.1 pA share. Three changes were made: S1 became a series pair of PMOS
+devices whose middle is held at vrst in PWM mode, the well of the PMOS devices on
+pd and inn is switched to vrst in PWM mode so that their junctions see less
+reverse bias, and the off gates of S1 and S2 are driven to vrst plus one
+source-gate drop instead of vdd. Together they brought the leakage to 0.198 pA at
+1.5 V, -0.025 pA at 2.7 V and 0.063 pA over the ramp (leakage bench, ff_hot,
+extracted core). What remains is junction leakage of minimum devices: S1's pd-side
+PMOS, whose width is set by its drop at 10 uA, the reset switch and S2's pd side.
+
+A fourth change was tried on a copy of the channel: the reset switch's inverter
+fed from a bench source at vrst + 0.55 V and at vrst + 0.3 V instead of vdd, which
+lowers the gate-drain field of the off switch. The leakage at 1.5 V fell to 0.163
+and 0.164 pA, and with the rail at vrst itself the switch conducted (5.5 pA). It
+was not adopted, because the on-chip off level is a weak node that also holds S1's
+off gate, and the inverter's switching charge at each release would pull it down.
+The item stays in the pending list with its figure.
