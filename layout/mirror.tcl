@@ -204,7 +204,9 @@ set nbias_y [expr {$nbias_pad + 0.25}]
 set hold_y [expr {$hold_pad + 0.25}]
 
 # sink cascode MCS, gate pad below, beside the fixed half
-set mcs [mos MCS nmos 56.9 3.0 4 1 bottom]
+# MCS is kept clear of the switches' thick oxide. Where the two overlap, the THKOX that
+# Magic writes for the switch cell disagrees with the parent's (a feedback entry at gds write).
+set mcs [mos MCS nmos 56.2 5.0 8 1 bottom]
 set sink_mid [strip $mbf 5]
 rect metal1 [expr {$sink_mid - 0.15}] 2.7 [expr {[dict get $mcs left] + 0.15}] 3.3
 strip_via $sink_mid 3.0
@@ -279,33 +281,33 @@ rect metal5 [expr {$cap_vss_x - 0.5}] 11.6 [expr {$cap_vss_x + 0.5}] [expr {$cap
 # hold stack, and the bottom plate carried on over col and connect.
 rect metal4 57.9 10.1 58.2 13.6
 via 3 58.05 10.6
-rect metal5 32.9 $cap_y $cap_x [expr {$cap_y + $cap_plate}]
+rect metal5 35.8 $cap_y $cap_x [expr {$cap_y + $cap_plate}]
 
 # slew boost and column switch nmos: MKN, MB, MSN above the top tie
 set mkn [mos MKN nmos 7.0 14.0 0.3 10 top]
 set mb [mos MB nmos 24.0 14.0 1 1 top]
-set msn [mos MSN nmos 33.0 14.2 2 0.45 bottom]
+set msn [mos MSN nmos 35.9 14.2 2 0.45 bottom]
 exit_strip $mkn 1 11.85
 exit_strip $mb 0 11.85
 grow_rail $mkn 1 13.3
 
 # well and its guard ring
 set well_x1 0.0
-set well_x2 35.6
+set well_x2 38.5
 set well_y1 16.5
-set well_y2 47.0
+set well_y2 51.0
 rect nwell $well_x1 $well_y1 $well_x2 $well_y2
 ring well [expr {$well_x1 + 0.65}] [expr {$well_y1 + 0.65}] [expr {$well_x2 - 0.65}] [expr {$well_y2 - 0.65}]
 set ring_bottom [expr {$well_y1 + 0.9}]
 set ring_top [expr {$well_y2 - 0.9}]
-set middle_y 31.55
-tie well 0.65 [expr {$middle_y - 0.25}] 34.95 [expr {$middle_y + 0.25}]
+set middle_y 33.55
+tie well 0.65 [expr {$middle_y - 0.25}] [expr {$well_x2 - 0.65}] [expr {$middle_y + 0.25}]
 
-# mirror pair M2 (A, drain x) and M3 (B, drain z), 12 um fingers crossed in two rows
+# mirror pair M2 (A, drain x) and M3 (B, drain z), 14 um fingers crossed in two rows
 # between shorted dummies: D A A B B D below, D B B A A D above
-set pair_x 6.56
-set row1 [mos PAIR_LOWER pmos $pair_x 24.6 12 3.2 bottom 6]
-set row2 [mos PAIR_UPPER pmos $pair_x 38.5 12 3.2 top 6]
+set pair_x 6.36
+set row1 [mos PAIR_LOWER pmos $pair_x 25.6 14 2.8 bottom 6]
+set row2 [mos PAIR_UPPER pmos $pair_x 41.5 14 2.8 top 6]
 
 # vdd strips to the middle tie, dummy gates to the ring
 foreach k {0 1 3 5 6} {
@@ -329,7 +331,7 @@ set pad2 [dict get $row2 pad]
 set padhalf [dict get $row1 padhalf]
 rect metal2 [expr {[gate $row1 1] - $padhalf}] [expr {$pad1 - 0.5}] [expr {[gate $row1 4] + $padhalf}] $pad1
 rect metal2 [expr {[gate $row2 1] - $padhalf}] $pad2 [expr {[gate $row2 4] + $padhalf}] [expr {$pad2 + 0.5}]
-set y_riser 27.4
+set y_riser 25.0
 set y_row1 [expr {$pad1 - 0.25}]
 set y_row2 [expr {$pad2 + 0.25}]
 via 2 [gate $row1 4] $y_row1
@@ -339,17 +341,17 @@ hwire metal3 [gate $row2 4] $y_riser $y_row2
 vwire metal3 $y_riser 13.2 $well_y2
 
 # x: row 1 strip 2 and row 2 strip 4 on a metal3 bus under the middle tie
-set x_bus 30.3
+set x_bus 32.3
 set x_riser 2.5
 strip_via [strip $row1 2] $x_bus
-strip_via [strip $row2 4] 32.8
-vwire metal3 [strip $row2 4] 32.8 $x_bus
+strip_via [strip $row2 4] 34.8
+vwire metal3 [strip $row2 4] 34.8 $x_bus
 hwire metal3 $x_riser [strip $row2 4] $x_bus
 
 # z: row 1 strip 4 and row 2 strip 2 on a metal4 bus over the middle tie, out to M4
-set z_bus 32.8
-set z_riser 28.56
-foreach x [list [strip $row1 4] [strip $row2 2]] y {29.5 32.8} {
+set z_bus 34.8
+set z_riser 26.16
+foreach x [list [strip $row1 4] [strip $row2 2]] y {31.5 34.8} {
     strip_via $x $y
     via 3 $x $y
     island metal3 $x $y
@@ -357,31 +359,25 @@ foreach x [list [strip $row1 4] [strip $row2 2]] y {29.5 32.8} {
 }
 hwire metal4 [strip $row2 2] $z_riser $z_bus
 
-# cascode M4 (z, w, z) and column switch pmos MSP (w, col), gates up
-set m4 [mos M4 pmos 29.0 23.5 10 0.5 top 2]
-set msp [mos MSP pmos 33.0 22.5 8 0.45 top]
-foreach k {0 2} {
-    set x [strip $m4 $k]
-    strip_via $x 20.0
-    via 3 $x 20.0
-    island metal3 $x 20.0
+# cascode M4 (z on the even strips, w on the odd) and column switch pmos MSP (w, col), gates up
+set m4 [mos M4 pmos 26.6 23.5 10 0.5 top 8]
+set msp [mos MSP pmos 35.9 22.5 8 0.45 top]
+foreach k {0 2 4 6 8} {
+    strip_via [strip $m4 $k] 20.0
 }
-hwire metal4 [strip $m4 0] [strip $m4 2] 20.0
+hwire metal3 [strip $m4 0] [strip $m4 8] 20.0
+via 3 $z_riser 20.0
 vwire metal4 $z_riser 20.0 $well_y2
 
 # reg: M4 gate bar, out at the top edge
 set m4_pad [dict get $m4 pad]
-rect metal2 [expr {[gate $m4 0] - 0.14}] $m4_pad [expr {[gate $m4 1] + 0.14}] [expr {$m4_pad + 0.5}]
+rect metal2 [expr {[gate $m4 0] - 0.14}] $m4_pad [expr {[gate $m4 7] + 0.14}] [expr {$m4_pad + 0.5}]
 set reg_x [strip $m4 1]
 via 2 $reg_x [expr {$m4_pad + 0.25}]
 vwire metal3 $reg_x [expr {$m4_pad + 0.25}] $well_y2
 
-# w: M4 drain and MSP down to MSN, then along under the capacitor to the sink
+# w: M4 drains across to MSP and down to MSN, then along under the capacitor to the sink
 set w_y 16.3
-strip_via [strip $m4 1] 18.8
-via 3 [strip $m4 1] 18.8
-island metal3 [strip $m4 1] 18.8
-vwire metal4 [strip $m4 1] 18.8 $w_y
 set msn_w [dict get $msn left]
 set msn_col [dict get $msn right]
 foreach x [list $msn_w $msn_col] {
@@ -389,8 +385,12 @@ foreach x [list $msn_w $msn_col] {
     strip_via $x [expr {[dict get $msp low] + 0.3}]
     vwire metal3 $x [expr {[dict get $msn high] - 0.3}] [expr {[dict get $msp low] + 0.3}]
 }
+foreach k {1 3 5 7} {
+    strip_via [strip $m4 $k] 18.8
+}
+hwire metal3 [strip $m4 1] $msn_w 18.8
 via 3 $msn_w $w_y
-hwire metal4 [strip $m4 1] $w_riser $w_y
+hwire metal4 $msn_w $w_riser $w_y
 vwire metal4 $w_riser $w_y $w_track
 stack 1 4 $w_riser $w_track
 
@@ -398,15 +398,15 @@ stack 1 4 $w_riser $w_track
 vwire metal3 $msn_col [expr {[dict get $msp low] + 0.3}] $well_y2
 
 # connect_b: MSP gate, out at the top edge
-rect metal2 32.9 [dict get $msp pad] 33.1 $well_y2
+rect metal2 35.8 [dict get $msp pad] 36.0 $well_y2
 
 # connect: MSN gate, out at the top edge beside the well
 set msn_pad [dict get $msn pad]
 set msn_gate [dict get $msn gate]
 rect metal2 [expr {$msn_gate - 0.15}] 12.4 [expr {$msn_gate + 0.15}] $msn_pad
 via 2 $msn_gate 12.55
-hwire metal3 $msn_gate 35.2 12.55
-vwire metal3 35.2 12.55 $well_y2
+hwire metal3 $msn_gate 38.1 12.55
+vwire metal3 38.1 12.55 $well_y2
 
 # slew boost pmos MK: source to the ring, drain down to MKN and MB
 set mk [mos MK pmos $x_riser 19.6 1 0.5 top]
@@ -454,18 +454,18 @@ set ncas_x [dict get $mcs gate]
 rect metal2 [expr {$ncas_x - 0.15}] 0.0 [expr {$ncas_x + 0.15}] [dict get $mcs pad]
 
 # ports, in the order of the schematic
-pin x metal4 $x_riser 46.8 1
-pin y metal3 $y_riser 46.8 2
-pin z metal4 $z_riser 46.8 3
-pin reg metal3 $reg_x 46.8 4
-pin col metal3 $msn_col 46.8 5
+pin x metal4 $x_riser 50.8 1
+pin y metal3 $y_riser 50.8 2
+pin z metal4 $z_riser 50.8 3
+pin reg metal3 $reg_x 50.8 4
+pin col metal3 $msn_col 50.8 5
 pin nbias metal4 $nbias_riser 0.2 6
 pin ncas metal2 $ncas_x 0.2 7
 pin sample metal2 [gate $switch 0] 0.2 8
 pin sample_b metal2 [gate $switch 1] 0.2 9
 pin charge metal2 [gate $switch 2] 0.2 10
-pin connect metal3 35.2 46.8 11
-pin connect_b metal2 33.0 46.8 12
+pin connect metal3 38.1 50.8 11
+pin connect_b metal2 35.9 50.8 12
 pin vdd metal1 10.0 [expr {$well_y2 - 0.9}] 13
 pin vss metal1 10.0 0.25 14
 

@@ -90,14 +90,17 @@ stack, the gate bias copy and the FVF sink are three identical rows of 10 um gat
 and the 100 um bias resistor lies along the bottom. Magic writes no EXTBlock for
 rppd, so the FVF script adds it as a mask hint over the resistor.
 
-In the mirror, M2 and M3 are drawn as eight 12 um fingers in two rows of one
+In the mirror, M2 and M3 are drawn as eight 14 um fingers in two rows of one
 diffusion each, crossed in common centroid (D A A B B D below, D B B A A D above,
 A for M2, B for M3, D a shorted dummy), inside one n-well with its own guard ring.
 The generator's w is the width of one finger, so each row is one device of
-w = 12 um and nf = 6 against the schematic's w = 48 um and ng = 4. M4, MSP and MK
-share that well. The fixed half (MBF..MBF5) and the held half (MBH..MBH5) of the
-sink are two alike rows of five 10 um gates on one diffusion each, with substrate
-ties between and beside them. MSW, MSD and MPC are one diffusion of three gates
+w = 14 um and nf = 6 against the schematic's w = 56 um and ng = 4. M4, MSP and MK
+share that well. M4 is eight 10 um fingers beside the lower row, with z on the
+outer and even strips and w on the odd ones. MSP stands next to M4 and above MSN,
+so w reaches M4 and both switches on one metal3 bar. The fixed half (MBF..MBF5)
+and the held half (MBH..MBH5) of the sink are two alike rows of five 10 um gates on
+one diffusion each, with substrate ties between and beside them. MSW, MSD and MPC
+are one diffusion of three gates
 (w, sample, hold, sample_b, hold, charge, nbias), so the dummy and the pre-charge
 switch share the sample switch's hold strip. On a 0.3 um finger of 0.45 um length
 the generator's gate contact lies 0.17 um from the strips' metal1, under the 0.18 um
