@@ -146,8 +146,9 @@ unless another run is named.
      - Sampled noise of the held sink, invisible to transient benches.
      - medium
      - The held half carries half the sink current, so its gm is about 0.5 uS.
-     - not run yet: the .noise estimate of the az configuration stands in the
-       pending list.
+     - sample_noise bench (``make budget``), a .noise estimate of the az
+       configuration: 0.117 to 0.122 nA rms over the three corners, mostly the
+       channel noise of M2 and M3 (doc/error_budget.rst).
    * - D1
      - Leakage into pd at ff_hot, pd at 1.6 V: 0.49 to 0.55 pA, mostly S1's
        PMOS and the pd side of S2.
@@ -169,9 +170,11 @@ unless another run is named.
    * - D3
      - M4 short of saturation at 3.0 V, 70 C, 10 uA, column at 2.5 V.
      - medium
-     - Saturation margins of the direct path recorded at 3.0 V, 0 and 70 C, all
-       three processes.
-     - ``make crossings``, doc/crossings.rst.
+     - M2 and M3 at W/L 20, M4 of 80 um, the FVF's gate bias diodes 6 um long so
+       that x sits higher, and the three sink cascodes at 0.5 um length.
+     - margins bench (``make crossings``, doc/crossings.rst): every device of the
+       direct path 56 mV or more above its saturation voltage at 3.0 V, 0 and
+       70 C, all three processes, on the schematic.
    * - D4
      - The column is 0.18 nA off 2 us after a slow-corner edge.
      - medium

@@ -204,9 +204,7 @@ set nbias_y [expr {$nbias_pad + 0.25}]
 set hold_y [expr {$hold_pad + 0.25}]
 
 # sink cascode MCS, gate pad below, beside the fixed half
-# MCS is kept clear of the switches' thick oxide. Where the two overlap, the THKOX that
-# Magic writes for the switch cell disagrees with the parent's (a feedback entry at gds write).
-set mcs [mos MCS nmos 56.2 5.0 8 1 bottom]
+set mcs [mos MCS nmos 56.9 3.0 4 0.5 bottom]
 set sink_mid [strip $mbf 5]
 rect metal1 [expr {$sink_mid - 0.15}] 2.7 [expr {[dict get $mcs left] + 0.15}] 3.3
 strip_via $sink_mid 3.0
