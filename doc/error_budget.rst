@@ -135,8 +135,11 @@ into 0.5 nA.
      - 0.05 nA
      - none
      - Drift of the 8 nA reading from 10 us to 26.2 ms after the release (hold
-       bench): 0.09 nA at tt, 0.03 nA at ss_cold, 0.70 nA at ff_hot, over its
-       share at ff_hot. The hold row stays met (0.575 of the bound at ff_hot).
+       bench, extracted core): 0.10 nA at tt, 0.06 nA at ss_cold, 0.70 nA at
+       ff_hot, nearly all from a junction the extraction puts on the dummy MSD.
+       With the dummy's drawn area the same decks drift -0.001, -0.029 and
+       -0.004 nA (run by hand, see the design failures). The hold row is met as
+       extracted (0.562 of the bound at ff_hot).
    * - sample: settling in az, and z against x between az and read
      - 0.1 nA
      - 0.1 %

@@ -209,3 +209,17 @@ and 0.164 pA, and with the rail at vrst itself the switch conducted (5.5 pA). It
 was not adopted, because the on-chip off level is a weak node that also holds S1's
 off gate, and the inverter's switching charge at each release would pull it down.
 The item stays in the pending list with its figure.
+
+Hold drift at ff_hot from the extracted dummy
+---------------------------------------------
+The hold bench read a drift of 0.70 nA over a 2^19-count frame at ff_hot on the
+extracted core, against the error budget's 0.05 nA share for hold droop. The
+cause is in the extraction, not the circuit. The dummy MSD has its source and drain
+both on hold, and signoff's extraction gives such a device's second terminal the
+whole remaining area of its node, so the dummy carries a source junction of
+12.1 um2 with a 107 um perimeter against 0.057 um2 drawn, and at 70 C that junction
+discharges the hold capacitor. The same hold decks with that one line set to the
+drawn area, run by hand with ngspice, drift -0.004 nA at ff_hot, -0.001 nA at tt and
+-0.029 nA at ss_cold. The dummy stays as drawn, because the charge it cancels needs
+both its ends on hold. The row hold is met on the extracted netlist as it is, and
+the item is in the pending list as a tool item.

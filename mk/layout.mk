@@ -13,6 +13,7 @@ build/layout/%.gds: layout/%.tcl
 	@rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout/$*.log 2>&1
 	@grep -q '^$* magic drc: 0$$' build/layout/$*.log && test -s $@ || { echo "layout of $* failed, see build/layout/$*.log"; rm -f $@; exit 1; }
+	@! grep -q 'problems\? occurred' build/layout/$*.log || { echo "gds write of $* logged problems, see build/layout/$*.log"; rm -f $@; exit 1; }
 
 build/layout/fvf.gds: | build/layout/amp.gds
 build/layout/mirror.gds: | build/layout/fvf.gds
