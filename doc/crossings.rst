@@ -4,10 +4,11 @@ Crossing corners
 The locked corners pair slow with cold and low supply, and fast with hot and high
 supply. The crossings pair them the other way, and the direct path's saturation
 margins are taken at the lowest supply over both ends of the temperature range.
-They are run once, outside CI, by ``make crossings`` with the configuration
+They are run once, outside CI, by ``make crossings JOBS=3`` with the configuration
 signoff/crossings/channel.toml, on the extracted core with pd_reset and mode_switch
 as schematics, and the margins on the schematic netlists (device operating points
-need the schematic's device names).
+need the schematic's device names). The figures below are from that run on this
+revision's core (mirror pair 56 um / 2.8 um, M4 80 um / 0.5 um, cascodes at 0.5 um).
 
 Readings at the crossings
 -------------------------
@@ -20,28 +21,30 @@ The fit made at typical is held fixed, as at the locked corners.
    * - corner
      - PWM reading, worst error
      - direct reading, worst error over its bound (column 0.5 / 2.5 V)
-     - lowest pd at the 10 uA handover
+     - lowest pd at the 10 uA handover (column 0.5 / 2.5 V)
      - channel: wrong flags, worst error over its bound
    * - ss_hot (ss, 3.0 V, 70 C)
-     - 1.17 %
-     - 0.343 / 0.016
-     - 0.080 V
-     - 0, 0.079
+     - 1.26 %
+     - 0.375 / 0.109
+     - 0.079 / 0.084 V
+     - 0, 0.092
    * - ff_cold (ff, 3.6 V, 0 C)
-     - 1.27 %
-     - 0.152 / 0.299
-     - 0.148 V
-     - 0, 0.044
+     - 1.34 %
+     - 0.125 / 0.356
+     - 0.148 / 0.153 V
+     - 0, 0.096
 
 Saturation margins of the direct path
 -------------------------------------
 
 At 10 uA with a 3.0 V supply and the column source at 2.5 V (the column node sits
 at 2.55 V behind the 5 kOhm source of the column ADC's input), in mV of
-drain-source voltage above the saturation voltage, at the strobe. M2 and M3 are the
-shunt and copy devices, M1 the follower, MCS the column sink's cascode, and the
-sink rows are the top devices of the column sink's fixed and held halves and of
-the FVF's own sink, each the drain end of a stack of five.
+drain-source voltage above the saturation voltage, at the strobe, with S4 in
+series. M2 and M3 are the shunt and copy devices, M1 the follower, M4 the
+regulating device, MCS the column sink's cascode, and the fixed and held halves
+the top devices of the column sink's two stacks of five. MTF, MCF and MBF are the
+FVF's own sink: its top device, its cascode and the drain end of its stack of
+five. The S4 and S1 columns are the voltage drops across the two switches.
 
 .. list-table::
    :header-rows: 1
@@ -54,82 +57,100 @@ the FVF's own sink, each the drain end of a stack of five.
      - MCS
      - fixed half
      - held half
-     - FVF sink
+     - MTF
+     - MCF
+     - MBF
      - S4 drop
      - S1 drop
    * - tt, 0 C
-     - 523
-     - 93
-     - 93
-     - 40
-     - 2200
-     - 57
-     - 51
-     - 49
+     - 536
+     - 63
+     - 63
+     - 114
+     - 2158
+     - 95
+     - 90
+     - 788
+     - 886
+     - 76
      - 8.5
-     - 59
+     - 57.9
    * - tt, 70 C
-     - 407
-     - 100
-     - 100
-     - -22
-     - 2148
-     - 52
-     - 47
-     - 45
+     - 421
+     - 64
+     - 64
+     - 61
+     - 2110
+     - 87
+     - 82
+     - 730
+     - 931
+     - 69
      - 9.7
-     - 70
+     - 67.8
    * - ss, 0 C
-     - 583
-     - 87
-     - 87
-     - 42
-     - 2198
-     - 58
-     - 53
-     - 50
+     - 595
+     - 56
+     - 56
+     - 117
+     - 2169
+     - 84
+     - 79
+     - 823
+     - 806
+     - 63
      - 10.3
-     - 74
+     - 72.4
    * - ss, 70 C
-     - 465
-     - 94
-     - 94
-     - -21
-     - 2146
-     - 54
-     - 49
-     - 47
+     - 479
+     - 58
+     - 58
+     - 63
+     - 2121
+     - 76
+     - 71
+     - 766
+     - 852
+     - 57
      - 11.6
-     - 86
+     - 83.6
    * - ff, 0 C
-     - 463
-     - 101
-     - 101
-     - 37
-     - 2203
-     - 55
-     - 49
-     - 48
+     - 476
+     - 70
+     - 70
+     - 110
+     - 2149
+     - 106
+     - 100
+     - 750
+     - 969
+     - 87
      - 7.2
-     - 50
+     - 48.4
    * - ff, 70 C
-     - 347
-     - 107
-     - 107
-     - -25
-     - 2151
-     - 50
-     - 45
-     - 44
+     - 362
+     - 71
+     - 71
+     - 57
+     - 2101
+     - 97
+     - 92
+     - 692
+     - 1014
+     - 81
      - 8.3
-     - 59
+     - 57.4
 
-M4 misses the 50 mV margin everywhere at this supply and is out of saturation at
-70 C. The drain ends of the long sink stacks sit near 50 mV, which is their
-design point as one long device, and at four of the six corners below it. Both
-stand as one open item in the pending list, and M4 has a design failure note.
+Every device holds at least 50 mV at every corner: the least is M2 and M3 at
+56 mV (ss, 0 C), then M4 at 57 mV (ff, 70 C) and the FVF's sink at 57 mV
+(ss, 70 C). The design failure note "M4 out of saturation at 3.0 V and 70 C"
+gives the sizes that brought M4 and the sink stacks over the margin.
 
-The comparator delay on the 30 nA ramp is 40.7 ns at ss_hot and 34.2 ns at
-ff_cold. The vrst excursion at the reset after the channel's 10 uA frame is 24 mV
-at ss_hot and 49 mV at ff_cold. Each of the channel's three decks took 183 to 241 s
-of CPU at the crossings.
+The comparator delay on the 30 nA ramp is 44.3 ns at ss_hot and 37.3 ns at
+ff_cold. M4's wider gate loads the amplifier's output, so ss_hot is 4 ns over the
+error budget's 40 ns; its PWM reading stays at 1.26 %, and the delay stands as an
+open item. The vrst excursion at the reset after the channel's 10 uA frame is 23 mV
+at ss_hot and 53 mV at ff_cold. The channel's threshold margins (counts between
+each frame's count and the handover threshold) are 43 to 335 at ss_hot and 43 to
+337 at ff_cold. Each of the channel's three decks took 161 to 290 s of CPU at the
+crossings, with three runs side by side and other simulations sharing the machine.

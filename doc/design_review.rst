@@ -123,7 +123,7 @@ unless another run is named.
        is pre-charged from nbias at az's rise, and the ramp that ends the
        pre-charge is discharged from nbias, so it waits for the bias. The
        minimum first reset after power-up is 600 clocks (30 us).
-     - sample bench (``make budget``): the hold node settles 24.9 to 25.3 us
+     - sample bench (``make budget``): the hold node settles 24.4 to 25.9 us
        after power-up at tt, ss_cold and ff_hot; startup row 0.217 of the bound
        worst with a 600-clock first reset; logic self-check (``make logic-test``).
    * - S2
@@ -139,16 +139,17 @@ unless another run is named.
      - Minimum switch with a full-size dummy, both driven between vss and vsw
        (two NMOS diode drops, 1.51 to 1.75 V over the corners) rather than vdd,
        and a held half of 0.5 uS.
-     - sample bench (``make budget``): a step of 0.47 mV at ss_cold, 0.53 mV at
-       tt and 0.59 mV at ff_hot when the switch opens, about 0.27 nA with a
+     - sample bench (``make budget``): a step of 0.45 mV at ss_cold, 0.50 mV at
+       tt and 0.56 mV at ff_hot when the switch opens, about 0.25 nA with a
        spread of 0.03 nA; own row direct_mismatch.
    * - S4
      - Sampled noise of the held sink, invisible to transient benches.
      - medium
      - The held half carries half the sink current, so its gm is about 0.5 uS.
      - sample_noise bench (``make budget``), a .noise estimate of the az
-       configuration: 0.117 to 0.122 nA rms over the three corners, mostly the
-       channel noise of M2 and M3 (doc/error_budget.rst).
+       configuration: 0.117 to 0.121 nA rms over the three corners, mostly the
+       channel noise of M2 and M3 on the core before D3's fix (Error budget,
+       Direct reading).
    * - D1
      - Leakage into pd at ff_hot, pd at 1.6 V: 0.49 to 0.55 pA, mostly S1's
        PMOS and the pd side of S2.
@@ -172,16 +173,19 @@ unless another run is named.
      - medium
      - M2 and M3 at W/L 20, M4 of 80 um, the FVF's gate bias diodes 6 um long so
        that x sits higher, and the three sink cascodes at 0.5 um length.
-     - margins bench (``make crossings``, doc/crossings.rst): every device of the
-       direct path 56 mV or more above its saturation voltage at 3.0 V, 0 and
-       70 C, all three processes, on the schematic.
+     - margins bench (``make crossings``, Crossing corners): every device of
+       the direct path 56 mV or more above its saturation voltage at 3.0 V, 0
+       and 70 C, all three processes, on the schematic (least M2 and M3, ss,
+       0 C). M4's wider gate loads the amplifier's output, and the comparator
+       delay rose to 42.1 ns at ff_hot (``make budget``), over the error
+       budget's 40 ns; open item comparator_delay_ff_hot.
    * - D4
      - The column is 0.18 nA off 2 us after a slow-corner edge.
      - medium
      - A minimum edge-to-strobe time of 10 us, stated in the README; the direct
        and channel benches read 9 to 10 us after the edge.
-     - settling bench: the column is within 0.1 nA of its final value 8.3 us
-       after the edge at worst (ff_hot, 8 nA), at 8 nA, 30 nA, 1 uA and 10 uA,
+     - settling bench: the column is within 0.1 nA of its final value 8.6 us
+       after the edge at worst (ff_hot, ``make budget``), at 8 nA, 30 nA, 1 uA and 10 uA,
        both column levels, three corners (``signoff sim``).
    * - D5
      - The startup bench took a glitch during the ramp as the edge.
@@ -202,7 +206,7 @@ unless another run is named.
      - medium
      - The budget benches run through signoff at tt, ss_cold and ff_hot, and
        ``make budget`` prints every figure of the error budget with its run.
-     - ``make budget``, doc/error_budget.rst.
+     - ``make budget``, Error budget.
    * - D8
      - First frame after a fast power-up: the bias takes 8 to 18 us, and an
        unbiased amplifier sets the latch at rst's fall.

@@ -33,10 +33,15 @@ Limit: 5 % of reading from 20 pA to 30 nA at every corner.
    * - comparator delay
      - 1.2 %
      - On the 30 nA ramp (0.5 V/us), from pd crossing vref to the amplifier
-       output at mid supply: 36.7 ns at tt, 35.5 ns at ss_cold, 38.3 ns at
-       ff_hot. The fit residue td x Imax/(2Q) is 0.75 % and the spread of
-       1.6 ns (ff_hot) adds 0.07 %, 0.82 % together. On the 20 pA ramp the
-       output rises about 5 ns before pd reaches vref at every corner (the
+       output at mid supply: 40.0 ns at tt, 38.5 ns at ss_cold, 42.1 ns at
+       ff_hot. The fit residue td x Imax/(2Q) is 0.86 % and the spread of
+       2.1 ns (ff_hot) adds 0.09 %, 0.95 % together, within the share. The
+       plan's bound of 40 ns for td is passed by 2.1 ns at ff_hot: the
+       amplifier's output drives M4's gate, which the direct path's headroom
+       fix made four times wider (the schematic alone, run by hand with M4 at
+       its old 20 um, gives 30.4 and 33.2 ns at tt and ff_hot against 34.9 and
+       38.1 ns at 80 um). It stands as an open item. On the 20 pA ramp the
+       output rises 7.2 to 8.5 ns before pd reaches vref at every corner (the
        comparator's kickback), under 0.001 % of the 3.6 ms period.
    * - threshold offset, systematic
      - 0.4 %
@@ -67,17 +72,17 @@ Limit: 5 % of reading from 20 pA to 30 nA at every corner.
      - pd's own capacitance from 2.65 to 1.6 V: 10.83 fF at tt, 10.72 fF at
        ss_cold, 10.96 fF at ff_hot, a spread of 0.13 fF or 0.21 % of Cint.
        Charge the comparator draws from pd from 0.1 V above vref until the
-       mode latch starts to set, pd driven at the 30 nA slope: 0.10 fC at tt,
-       0.05 fC at ss_cold, 0.14 fC at ff_hot (spread 0.05 fC, 0.07 % of Q).
-       At the 20 pA slope, from 5 mV above vref: 0.25, 0.18 and 0.29 fC
-       (spread 0.06 fC, 0.09 % of Q). Together 0.37 % at most.
+       mode latch starts to set, pd driven at the 30 nA slope: 0.11 fC at tt,
+       0.06 fC at ss_cold, 0.15 fC at ff_hot (spread 0.05 fC, 0.07 % of Q).
+       At the 20 pA slope, from 5 mV above vref: 0.27, 0.21 and 0.32 fC
+       (spread 0.07 fC, 0.09 % of Q). Together 0.37 % at most.
    * - reserve
      - 0
      -
    * - total
      - 5.0 %
-     - The static terms add to about 1.6 % at ff_hot and the random offset
-       adds 3.0 %, 4.6 % in all. The random offset is over its share and the
+     - The static terms add to about 1.7 % at ff_hot and the random offset
+       adds 3.0 %, 4.7 % in all. The random offset is over its share and the
        leakage within it only on the ramp's average.
 
 Direct reading
@@ -111,20 +116,20 @@ into 0.5 nA.
      - 0.35 % of 8 nA, 0.03 nA
      - 1.0 %
      - Gain error on Iph alone, the idle column current taken off (column at
-       1.5 V): at 8 nA 0.0018 % at tt, 0.0015 % at ss_cold and 0.0022 % at
+       1.5 V): at 8 nA 0.0015 % at tt, 0.0014 % at ss_cold and 0.0016 % at
        ff_hot; at 120 nA and 1 uA under 0.002 %. The idle column current left
-       by the sample is -0.25 nA at tt, -0.08 nA at ss_cold and -0.46 nA at
-       ff_hot, a spread of 0.21 nA that the fit at typical does not remove.
+       by the sample is -0.25 nA at tt, -0.08 nA at ss_cold and -0.48 nA at
+       ff_hot, a spread of 0.23 nA that the fit at typical does not remove.
    * - mirror gain, random (3 sigma)
      - 3.6 % of 8 nA, 0.3 nA
      - 3.6 %
-     - Gain error at 1 uA over 30 samples at tt: 0.83 % sigma (2.5 % at
-       three sigma), mean -0.04 % (``make budget``, and row mirror_mismatch).
+     - Gain error at 1 uA over 30 samples at tt: 1.04 % sigma (3.1 % at
+       three sigma), mean -0.06 % (``make budget``, and row mirror_mismatch).
    * - sample: switch charge and feedthrough over corners
      - 0.15 nA
      - none
-     - Step of the hold node when the sample switch opens: 0.53 mV at tt,
-       0.47 mV at ss_cold, 0.59 mV at ff_hot, a spread of 0.06 mV or 0.03 nA.
+     - Step of the hold node when the sample switch opens: 0.50 mV at tt,
+       0.45 mV at ss_cold, 0.56 mV at ff_hot, a spread of 0.06 mV or 0.03 nA.
        The idle column current above carries the charge with the rest of the
        sample's residue.
    * - sample: switch charge mismatch (3 sigma)
@@ -143,14 +148,15 @@ into 0.5 nA.
    * - sample: settling in az, and z against x between az and read
      - 0.1 nA
      - 0.1 %
-     - The hold node is within 0.1 mV (0.05 nA) of its final value 11.2 us
-       after the start of az at tt and ss_cold and 11.6 us at ff_hot, after a
-       10 uA frame (sample bench), inside the 13 us of the 260-clock az.
+     - The hold node is within 0.1 mV (0.05 nA) of its final value 11.5 us
+       after the start of az at tt, 11.6 us at ss_cold and 11.9 us at ff_hot,
+       after a 10 uA frame (sample bench), inside the 13 us of the 260-clock
+       az.
    * - settling at the reading (edge to strobe)
      - 0.1 nA
      - 0.3 %
-     - The column is within 0.1 nA of its final value 7.6 us after the edge at
-       tt, 6.8 us at ss_cold and 8.3 us at ff_hot (settling bench, 8 nA to
+     - The column is within 0.1 nA of its final value 7.9 us after the edge at
+       tt, 6.8 us at ss_cold and 8.6 us at ff_hot (settling bench, 8 nA to
        10 uA), inside the 10 us edge-to-strobe time.
    * - reserve
      - 0.12 nA
@@ -173,9 +179,8 @@ hold node's noise falls off above about 100 kHz, and less than 1 % of the integr
 lies above 10 MHz. The result is multiplied by the held half's gm, taken as the
 hold node's move for a dc step of 1 nA either way into the sink's drain, at the
 operating point that the held half keeps while reading. The figures are from
-``signoff sim signoff/channel.toml sample_noise --corner tt,ss_cold,ff_hot
---samples 0 -j 3 --out build/budget/corners_noise`` on the extracted core, and
-``make budget`` runs the bench with the others.
+``make budget BUDGET_JOBS=3`` on the extracted core, which runs the bench with the
+others.
 
 .. list-table::
    :header-rows: 1
@@ -185,31 +190,35 @@ operating point that the held half keeps while reading. The figures are from
      - held half gm
      - sampled noise, rms
    * - tt
-     - 238 uV
-     - 0.504 uS
+     - 237 uV
+     - 0.505 uS
      - 0.120 nA
    * - ss_cold
      - 226 uV
      - 0.517 uS
      - 0.117 nA
    * - ff_hot
-     - 256 uV
-     - 0.475 uS
-     - 0.122 nA
+     - 255 uV
+     - 0.476 uS
+     - 0.121 nA
 
-The estimate is 17 to 22 % over the aim of about 0.1 nA rms at every corner. Two
-thirds of the noise power is the channel noise of M2 and M3, which the FVF loop and
-the mirror copy onto the sink's current. The FVF's bias sink gives 13 %, the held
-and fixed halves of the sink 16 to 19 % together, and flicker noise about 1 %.
+The estimate is 17 to 21 % over the aim of about 0.1 nA rms at every corner.
+On the core before the direct path's headroom fix (mirror pair 48 um / 3.2 um,
+figures 0.117 to 0.122 nA), the per-device noise vectors of a copy of the bench
+deck put two thirds of the noise power in the channel noise of M2 and M3, which
+the FVF loop and the mirror copy onto the sink's current; the FVF's bias sink gave
+13 %, the held and fixed halves of the sink 16 to 19 % together, and flicker noise
+about 1 %. That breakdown has not been run again on this core.
 
 The kit's PSP model gives a fully-on thick-oxide NMOS negative thermal noise in
 .noise. The sample switch is not fully on, since its gate sits at vsw (1.65 V at tt,
-0.9 V above the hold node). Its own term, read per
-device from the noise vectors (a copy of the bench deck that writes them out), is
-positive at every corner, 11.6 to 14.5 uV or 0.3 % of the power, and within 1 % of
-4kT times its measured conductance on its path to the hold node, which the bench
-prints as switch_noise_uv. The .noise total is therefore used as simulated, with no
-term replaced.
+0.9 V above the hold node). On the earlier core its own term, read per device
+from the noise vectors of the same copy deck, was positive at every corner, 11.6
+to 14.5 uV or 0.3 % of the power, and within 1 % of 4kT times its measured
+conductance on its path to the hold node. The bench prints that 4kT figure as
+switch_noise_uv: 17.2 uV at tt, 15.5 uV at ss_cold and 19.4 uV at ff_hot on this
+core, under 0.6 % of the power. The .noise total is therefore used as simulated,
+with no term replaced.
 
 Mismatch
 --------

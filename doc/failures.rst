@@ -170,7 +170,7 @@ M4 out of saturation at 3.0 V and 70 C
 At 10 uA with the column at 2.5 V and a 3.0 V supply, the cascode M4 has its
 drain-source voltage 20 to 25 mV below its saturation voltage at 70 C for every
 process, and 37 to 42 mV above it at 0 C, against the 50 mV margin the direct path
-is to keep (``make crossings``, margins bench on the schematic, doc/crossings.rst).
+is to keep (``make crossings``, margins bench on the schematic, Crossing corners).
 x sits about 0.26 V below vdd there, and the column switch's drop and M4's
 saturation voltage of about 0.2 V at 10 uA leave no room above a 2.5 V column. The
 direct reading still met its row at ss_hot and at the three locked corners.
@@ -187,8 +187,16 @@ three sink cascodes (MCS, MCF and the bias diode's MCD) went from 4 um by 1 um t
 4 um by 0.5 um, which lifts the drain ends of the long sink stacks by about 20 mV.
 The lowest margin at 3.0 V is now 56 mV (M2, ss, 0 C), 57 mV at M4 (ff, 70 C) and
 57 mV at the FVF sink (ss, 70 C), on the schematic (``make crossings``,
-doc/crossings.rst). The FVF's drop at 100 nA is 0.215 V at ss_cold against its
+Crossing corners). The FVF's drop at 100 nA is 0.215 V at ss_cold against its
 0.2 V floor (core_fvf bench, schematic).
+
+The fix has a cost in PWM mode: the amplifier's output drives M4's gate, and the
+fourfold gate slowed the comparator on the 30 nA ramp from 36.7, 35.5 and 38.3 ns
+to 40.0, 38.5 and 42.1 ns at tt, ss_cold and ff_hot (comparator bench,
+``make budget``, extracted core). On the schematic, run by hand, M4 at 20 um
+against 80 um gives 30.4 against 34.9 ns at tt and 33.2 against 38.1 ns at
+ff_hot. The delay's 1.2 % share still holds (0.95 %), but ff_hot is past the error
+budget's 40 ns, and it stands as an open item with no fix tried yet.
 
 Leakage into pd at ff_hot over its share
 ----------------------------------------

@@ -254,26 +254,27 @@ The tools also include Magic and KLayout for the layout.
 
 CPU time of each bench's nominal runs at tt, taken as `make cputime` takes it
 (`/usr/bin/time` around `signoff sim signoff/channel.toml BENCH --corner tt
---samples 0`, signoff's own start included), with the ten benches run side by side
-on this revision. One ngspice thread a run.
+--samples 0`, signoff's own start included). The ten benches ran one after another
+on this revision, while `make budget` and `make crossings` ran beside them on three
+cores each. One ngspice thread a run.
 
 | bench | runs at tt | CPU time |
 | --- | --- | --- |
-| pwm | 1 (9 inputs, 20 pA to 30 nA) | 259.1 s |
-| pwm_dim | 1 (5 pA, 70 C) | 214.3 s |
-| direct | 2 (column at 0.5 and 2.5 V, 5 inputs each) | 200.7 s |
-| channel | 3 decks (194.6, 173.2 and 166.9 s), logic in d_cosim | 537.3 s |
-| startup | 1 | 55.3 s |
-| hold | 1 | 81.8 s |
-| mirror | 1 (one sample; the row runs 30) | 19.6 s |
-| loop | 4 (30 nA and 10 uA, column at both ends) | 15.5 s |
-| fvf | 2 (8 nA and 10 uA) | 3.7 s |
-| dark | 1 | 16.2 s |
+| pwm | 1 (9 inputs, 20 pA to 30 nA) | 302.1 s |
+| pwm_dim | 1 (5 pA, 70 C) | 284.6 s |
+| direct | 2 (column at 0.5 and 2.5 V, 5 inputs each) | 170.3 s |
+| channel | 3 decks (186.6, 162.9 and 167.2 s), logic in d_cosim | 520.5 s |
+| startup | 1 | 63.8 s |
+| hold | 1 | 94.3 s |
+| mirror | 1 (one sample; the row runs 30) | 23.7 s |
+| loop | 4 (30 nA and 10 uA, column at both ends) | 14.6 s |
+| fvf | 2 (8 nA and 10 uA) | 21.2 s |
+| dark | 1 | 17.5 s |
 
-The longest single run is the pwm deck, 4.3 minutes against the 5 minute budget;
-the channel's longest deck takes 3.2 minutes. The whole `.ci/run` from a clean
-clone took 47.8 minutes of wall time on 8 cores, with other simulations sharing the
-machine, against the 30 minutes aimed at.
+The longest single run is the pwm deck. With six other simulations sharing the
+machine it took 302.1 s, just over the 5 minute budget; timed the same way with
+nothing else running it took 252.6 s (4.2 minutes). The channel's longest deck took
+186.6 s (3.1 minutes).
 
 ## Documents
 
