@@ -196,7 +196,25 @@ to 40.0, 38.5 and 42.1 ns at tt, ss_cold and ff_hot (comparator bench,
 ``make budget``, extracted core). On the schematic, run by hand, M4 at 20 um
 against 80 um gives 30.4 against 34.9 ns at tt and 33.2 against 38.1 ns at
 ff_hot. The delay's 1.2 % share still holds (0.95 %), but ff_hot is past the error
-budget's 40 ns, and it stands as an open item with no fix tried yet.
+budget's 40 ns, and it stands as an open item.
+
+Three changes of the amplifier were tried on the schematic, each with the
+channel's comparator bench at tt and ff_hot and the loop and offset benches
+beside it (``signoff sim --schematic`` on copies of the netlists, run by hand),
+against 34.9 and 38.1 ns, 71.2 deg and a trip offset of 0.002 mV as drawn:
+
+- the second stage (M6 and M7) 4/3, 1.5 and 2 times wider: slower, 37.4 to
+  42.5 ns at tt, since M6's gate loads the first stage's output;
+- the second stage 0.75, 0.6 and 0.5 times as wide: 36.3, 35.4 and 35.0 ns at
+  ff_hot, but the mirror loop's phase margin falls to 62.7, 53.6 and 43.9 deg
+  (at least 55), and the extracted core sits about 3 deg lower still;
+- the tail current 1.5 times (M5 8.1 um): 28.9 ns at tt, but the trip point
+  moves 0.8 mV, and at ff_hot the 20 pA ramp sets the latch before pd reaches
+  vref, so the bench finds no crossing.
+
+None was kept. What is left is to take M4's gate off the comparator's output in
+PWM mode, or to raise the first stage's current together with a second stage
+sized to match it and a Miller capacitor that keeps the mirror loop's margin.
 
 Leakage into pd at ff_hot over its share
 ----------------------------------------
@@ -231,3 +249,15 @@ drawn area, run by hand with ngspice, drift -0.004 nA at ff_hot, -0.001 nA at tt
 -0.029 nA at ss_cold. The dummy stays as drawn, because the charge it cancels needs
 both its ends on hold. The row hold is met on the extracted netlist as it is, and
 the item is in the pending list as a tool item.
+
+FVF loop bench without an operating point at ss_cold
+----------------------------------------------------
+
+After M2 and M3 went to 56 um by 2.8 um, the fvf bench's 8 nA run at ss_cold found
+no operating point: gmin stepping, source stepping and ngspice's transient fallback
+all failed, so the row fvf_loop_pm had no value there and CI failed. The bench
+started newton with y at vdd - 0.45 V, while the shunt's gate sits at vdd - 0.65 V
+at ss_cold (vdd - 0.55 V at tt and vdd - 0.43 V at ff_hot). The starting guess of y
+in the fvf and loop benches now follows the supply, as the bias line's guess does,
+and every run of both benches converges by gmin stepping without the transient
+fallback (``signoff sim signoff/channel.toml fvf loop --corner ss_cold,tt,ff_hot``).
