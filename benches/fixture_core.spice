@@ -1,5 +1,7 @@
-* the channel's leaves wired as in the channel, with the mirror gates and the cascode gate
-* brought out, so that a bench can open either loop; supplies and bench levels inside
+* the channel's leaves wired as in the channel, with the mirror gates and the amplifier's
+* output brought out, so that a bench can open either loop: out is the amplifier's side,
+* reg what out drives (the mode latch and the pass gate to M4's gate); supplies and bench
+* levels inside
 .subckt core y_fvf y_mirror out reg
 vdd vdd 0 {vdd}
 vdig vdig 0 {vdig}
@@ -22,9 +24,9 @@ xfvf x y_fvf ibias nbias ncas vdd 0 fvf
 * mode latch, and the mirror's switches are set to the reading state from bench
 * levels: sample open, column switch closed, and the hold node, which has no dc
 * path in direct mode, tied to nbias through its own pre-charge switch
-xmirror x y_mirror z reg col nbias ncas 0 vdd vdd vdd 0 vdd 0 mirror
-xswitch pd x z vref vrst pd_well inp inn out rst az rst_sw reg_on reg_b sample_unused sample_b_unused
-+ charge_unused connect_unused connect_b_unused edge nbias ncas vdd vdig 0 mode_switch
+xmirror x y_mirror z cas_gate col nbias ncas 0 vdd vdd vdd 0 vdd 0 mirror
+xswitch pd x z vref vrst pd_well inp inn reg rst az rst_sw reg_on reg_b sample_unused sample_b_unused
++ charge_unused connect_unused connect_b_unused edge cas_gate nbias ncas vdd vdig 0 mode_switch
 
 * wire loads as in the channel
 cw_pd pd 0 2f
@@ -39,6 +41,7 @@ cw_col col 0 10f
 cw_nbias nbias 0 10f
 cw_ncas ncas 0 10f
 cw_reg reg_on 0 8f
+cw_cas_gate cas_gate 0 5f
 cw_reg_b reg_b 0 8f
 .ends core
 

@@ -1,9 +1,10 @@
-mirror loop gain at the cascode gate reg, direct mode
+mirror loop gain at the amplifier's output, direct mode
 .param iph=30n vcol=1.5
 .include $ROOT/benches/fixture_core.spice
 
-* middlebrook's double injection at reg, voltage then current, on one copy.
-* an inductor break here would hand the cascode's gate load to the ideal source.
+* middlebrook's double injection between the amplifier's output and what it drives
+* (the pass gate to the cascode gate and the mode latch), voltage then current, on one
+* copy. an inductor break here would hand that load to the ideal source.
 xcore y y out reg core
 vinject reg out dc 0 ac 1
 iinject 0 out dc 0 ac 0

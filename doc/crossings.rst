@@ -4,11 +4,12 @@ Crossing corners
 The locked corners pair slow with cold and low supply, and fast with hot and high
 supply. The crossings pair them the other way, and the direct path's saturation
 margins are taken at the lowest supply over both ends of the temperature range.
-They are run once, outside CI, by ``make crossings JOBS=3`` with the configuration
+They are run once, outside CI, by ``make crossings JOBS=4`` with the configuration
 signoff/crossings/channel.toml, on the extracted core with pd_reset and mode_switch
 as schematics, and the margins on the schematic netlists (device operating points
 need the schematic's device names). The figures below are from that run on this
-revision's core (mirror pair 56 um / 2.8 um, M4 80 um / 0.5 um, cascodes at 0.5 um).
+revision (mirror pair 56 um / 2.8 um, M4 80 um / 0.5 um, cascodes at 0.5 um, M4's
+gate behind the mode switch's pass gate).
 
 Readings at the crossings
 -------------------------
@@ -24,15 +25,15 @@ The fit made at typical is held fixed, as at the locked corners.
      - lowest pd at the 10 uA handover (column 0.5 / 2.5 V)
      - channel: wrong flags, worst error over its bound
    * - ss_hot (ss, 3.0 V, 70 C)
-     - 1.26 %
+     - 1.13 %
      - 0.375 / 0.109
-     - 0.079 / 0.084 V
-     - 0, 0.092
+     - 0.080 / 0.084 V
+     - 0, 0.074
    * - ff_cold (ff, 3.6 V, 0 C)
-     - 1.34 %
+     - 1.24 %
      - 0.125 / 0.356
-     - 0.148 / 0.153 V
-     - 0, 0.096
+     - 0.148 / 0.152 V
+     - 0, 0.077
 
 Saturation margins of the direct path
 -------------------------------------
@@ -146,11 +147,10 @@ Every device holds at least 50 mV at every corner: the least is M2 and M3 at
 (ss, 70 C). The design failure note "M4 out of saturation at 3.0 V and 70 C"
 gives the sizes that brought M4 and the sink stacks over the margin.
 
-The comparator delay on the 30 nA ramp is 44.3 ns at ss_hot and 37.3 ns at
-ff_cold. M4's wider gate loads the amplifier's output, so ss_hot is 4 ns over the
-error budget's 40 ns; its PWM reading stays at 1.26 %, and the delay stands as an
-open item. The vrst excursion at the reset after the channel's 10 uA frame is 23 mV
-at ss_hot and 53 mV at ff_cold. The channel's threshold margins (counts between
-each frame's count and the handover threshold) are 43 to 335 at ss_hot and 43 to
-337 at ff_cold. Each of the channel's three decks took 161 to 290 s of CPU at the
-crossings, with three runs side by side and other simulations sharing the machine.
+The comparator delay on the 30 nA ramp is 39.1 ns at ss_hot and 32.8 ns at
+ff_cold, within the error budget's 40 ns. The vrst excursion at the reset after
+the channel's 10 uA frame is 23 mV at ss_hot and 53 mV at ff_cold. The channel's
+threshold margins (counts between each frame's count and the handover threshold)
+are 43 to 335 at ss_hot and 43 to 337 at ff_cold. Each of the channel's three decks
+took 146 to 182 s of CPU at the crossings, with four runs side by side and
+``make cputime`` beside them.

@@ -172,13 +172,15 @@ unless another run is named.
      - M4 short of saturation at 3.0 V, 70 C, 10 uA, column at 2.5 V.
      - medium
      - M2 and M3 at W/L 20, M4 of 80 um, the FVF's gate bias diodes 6 um long so
-       that x sits higher, and the three sink cascodes at 0.5 um length.
+       that x sits higher, and the three sink cascodes at 0.5 um length. M4's
+       wider gate slowed the comparator to 42.1 ns at ff_hot, so a pass gate in
+       the mode switch now connects out to M4's gate only while the amplifier
+       regulates, and holds the gate at vss in PWM mode.
      - margins bench (``make crossings``, Crossing corners): every device of
        the direct path 56 mV or more above its saturation voltage at 3.0 V, 0
        and 70 C, all three processes, on the schematic (least M2 and M3, ss,
-       0 C). M4's wider gate loads the amplifier's output, and the comparator
-       delay rose to 42.1 ns at ff_hot (``make budget``), over the error
-       budget's 40 ns; open item comparator_delay_ff_hot.
+       0 C). Comparator bench (``make budget``): 35.2, 34.1 and 36.6 ns at tt,
+       ss_cold and ff_hot.
    * - D4
      - The column is 0.18 nA off 2 us after a slow-corner edge.
      - medium

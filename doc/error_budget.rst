@@ -33,16 +33,13 @@ Limit: 5 % of reading from 20 pA to 30 nA at every corner.
    * - comparator delay
      - 1.2 %
      - On the 30 nA ramp (0.5 V/us), from pd crossing vref to the amplifier
-       output at mid supply: 40.0 ns at tt, 38.5 ns at ss_cold, 42.1 ns at
-       ff_hot. The fit residue td x Imax/(2Q) is 0.86 % and the spread of
-       2.1 ns (ff_hot) adds 0.09 %, 0.95 % together, within the share. The
-       plan's bound of 40 ns for td is passed by 2.1 ns at ff_hot: the
-       amplifier's output drives M4's gate, which the direct path's headroom
-       fix made four times wider (the schematic alone, run by hand with M4 at
-       its old 20 um, gives 30.4 and 33.2 ns at tt and ff_hot against 34.9 and
-       38.1 ns at 80 um). It stands as an open item. On the 20 pA ramp the
-       output rises 7.2 to 8.5 ns before pd reaches vref at every corner (the
-       comparator's kickback), under 0.001 % of the 3.6 ms period.
+       output at mid supply: 35.2 ns at tt, 34.1 ns at ss_cold, 36.6 ns at
+       ff_hot. The fit residue td x Imax/(2Q) at tt is 0.72 % and the spread
+       of 1.4 ns (ff_hot) adds 0.06 %, 0.78 % together. The output drives only
+       the mode latch and the open pass gate to M4's gate in PWM mode. On the
+       20 pA ramp the output rises 4.6 to 5.3 ns before pd reaches vref at
+       every corner (the comparator's kickback), under 0.001 % of the 3.6 ms
+       period.
    * - threshold offset, systematic
      - 0.4 %
      - Trip point against vref, pd swept slowly with the latch held clear:
@@ -72,17 +69,17 @@ Limit: 5 % of reading from 20 pA to 30 nA at every corner.
      - pd's own capacitance from 2.65 to 1.6 V: 10.83 fF at tt, 10.72 fF at
        ss_cold, 10.96 fF at ff_hot, a spread of 0.13 fF or 0.21 % of Cint.
        Charge the comparator draws from pd from 0.1 V above vref until the
-       mode latch starts to set, pd driven at the 30 nA slope: 0.11 fC at tt,
-       0.06 fC at ss_cold, 0.15 fC at ff_hot (spread 0.05 fC, 0.07 % of Q).
-       At the 20 pA slope, from 5 mV above vref: 0.27, 0.21 and 0.32 fC
-       (spread 0.07 fC, 0.09 % of Q). Together 0.37 % at most.
+       mode latch starts to set, pd driven at the 30 nA slope: 0.07 fC at tt,
+       0.03 fC at ss_cold, 0.10 fC at ff_hot (spread 0.04 fC, 0.06 % of Q).
+       At the 20 pA slope, from 5 mV above vref: 0.20, 0.15 and 0.25 fC
+       (spread 0.05 fC, 0.07 % of Q). Together 0.34 % at most.
    * - reserve
      - 0
      -
    * - total
      - 5.0 %
-     - The static terms add to about 1.7 % at ff_hot and the random offset
-       adds 3.0 %, 4.7 % in all. The random offset is over its share and the
+     - The static terms add to about 1.5 % at ff_hot and the random offset
+       adds 3.0 %, 4.5 % in all. The random offset is over its share and the
        leakage within it only on the ramp's average.
 
 Direct reading

@@ -190,15 +190,14 @@ The lowest margin at 3.0 V is now 56 mV (M2, ss, 0 C), 57 mV at M4 (ff, 70 C) an
 Crossing corners). The FVF's drop at 100 nA is 0.215 V at ss_cold against its
 0.2 V floor (core_fvf bench, schematic).
 
-The fix has a cost in PWM mode: the amplifier's output drives M4's gate, and the
+The fix had a cost in PWM mode: the amplifier's output drove M4's gate, and the
 fourfold gate slowed the comparator on the 30 nA ramp from 36.7, 35.5 and 38.3 ns
 to 40.0, 38.5 and 42.1 ns at tt, ss_cold and ff_hot (comparator bench,
-``make budget``, extracted core). On the schematic, run by hand, M4 at 20 um
-against 80 um gives 30.4 against 34.9 ns at tt and 33.2 against 38.1 ns at
-ff_hot. The delay's 1.2 % share still holds (0.95 %), but ff_hot is past the error
-budget's 40 ns, and it stands as an open item.
+``make budget``, extracted core), past the error budget's 40 ns at ff_hot. On the
+schematic, run by hand, M4 at 20 um against 80 um gives 30.4 against 34.9 ns at tt
+and 33.2 against 38.1 ns at ff_hot.
 
-Three changes of the amplifier were tried on the schematic, each with the
+Three changes of the amplifier were tried first on the schematic, each with the
 channel's comparator bench at tt and ff_hot and the loop and offset benches
 beside it (``signoff sim --schematic`` on copies of the netlists, run by hand),
 against 34.9 and 38.1 ns, 71.2 deg and a trip offset of 0.002 mV as drawn:
@@ -212,9 +211,18 @@ against 34.9 and 38.1 ns, 71.2 deg and a trip offset of 0.002 mV as drawn:
   moves 0.8 mV, and at ff_hot the 20 pA ramp sets the latch before pd reaches
   vref, so the bench finds no crossing.
 
-None was kept. What is left is to take M4's gate off the comparator's output in
-PWM mode, or to raise the first stage's current together with a second stage
-sized to match it and a Miller capacitor that keeps the mirror loop's margin.
+None was kept. The fix takes M4's gate off the comparator's output instead: the
+mode switch passes out to M4's gate through a transmission gate (T1, T2) that is
+closed only while reg is high (az or direct mode), and a minimum NMOS (T3) holds
+the gate at vss otherwise, which keeps M4 on in PWM mode as the low comparator
+output did before the edge. The pass gate sits inside the mirror loop, whose
+margin hardly moves with it. On the schematic the comparator delay is
+28.3, 26.5 and 30.8 ns at tt, ss_cold and ff_hot, the mirror loop's worst margin
+70.9 deg against 71.2, the FVF's unchanged, and the sample settles in 10.9 to
+11.3 us (``signoff sim --schematic`` on copies of the netlists). On the extracted
+core it is 35.2, 34.1 and 36.6 ns (comparator bench), and the loop margins 67.6
+and 67.0 deg at worst (``signoff sim signoff/channel.toml comparator loop fvf
+--corner tt,ss_cold,ff_hot``).
 
 Leakage into pd at ff_hot over its share
 ----------------------------------------

@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -60 -20 60 -20 {}
-L 4 -60 500 60 500 {}
-L 4 -60 -20 -60 500 {}
-L 4 60 -20 60 500 {}
+L 4 -60 520 60 520 {}
+L 4 -60 -20 -60 520 {}
+L 4 60 -20 60 520 {}
 B 5 -82.5 -2.5 -77.5 2.5 {name=pd dir=inout}
 L 7 -80 0 -60 0 {}
 T {pd} -55 -6 0 0 0.2 0.2 {}
@@ -71,20 +71,23 @@ T {connect_b} -55 354 0 0 0.2 0.2 {}
 B 5 -82.5 377.5 -77.5 382.5 {name=edge dir=out}
 L 7 -80 380 -60 380 {}
 T {edge} -55 374 0 0 0.2 0.2 {}
-B 5 -82.5 397.5 -77.5 402.5 {name=nbias dir=inout}
+B 5 -82.5 397.5 -77.5 402.5 {name=cas_gate dir=out}
 L 7 -80 400 -60 400 {}
-T {nbias} -55 394 0 0 0.2 0.2 {}
-B 5 -82.5 417.5 -77.5 422.5 {name=ncas dir=inout}
+T {cas_gate} -55 394 0 0 0.2 0.2 {}
+B 5 -82.5 417.5 -77.5 422.5 {name=nbias dir=inout}
 L 7 -80 420 -60 420 {}
-T {ncas} -55 414 0 0 0.2 0.2 {}
-B 5 -82.5 437.5 -77.5 442.5 {name=vdd dir=inout}
+T {nbias} -55 414 0 0 0.2 0.2 {}
+B 5 -82.5 437.5 -77.5 442.5 {name=ncas dir=inout}
 L 7 -80 440 -60 440 {}
-T {vdd} -55 434 0 0 0.2 0.2 {}
-B 5 -82.5 457.5 -77.5 462.5 {name=vdig dir=inout}
+T {ncas} -55 434 0 0 0.2 0.2 {}
+B 5 -82.5 457.5 -77.5 462.5 {name=vdd dir=inout}
 L 7 -80 460 -60 460 {}
-T {vdig} -55 454 0 0 0.2 0.2 {}
-B 5 -82.5 477.5 -77.5 482.5 {name=vss dir=inout}
+T {vdd} -55 454 0 0 0.2 0.2 {}
+B 5 -82.5 477.5 -77.5 482.5 {name=vdig dir=inout}
 L 7 -80 480 -60 480 {}
-T {vss} -55 474 0 0 0.2 0.2 {}
-T {@symname} -55 505 0 0 0.3 0.3 {}
+T {vdig} -55 474 0 0 0.2 0.2 {}
+B 5 -82.5 497.5 -77.5 502.5 {name=vss dir=inout}
+L 7 -80 500 -60 500 {}
+T {vss} -55 494 0 0 0.2 0.2 {}
+T {@symname} -55 525 0 0 0.3 0.3 {}
 T {@name} 65 -35 0 0 0.2 0.2 {}

@@ -12,7 +12,10 @@ moves the channel into direct mode: pd is switched onto the node x of a PMOS
 flipped-voltage follower (FVF), and a regulated mirror copies the FVF's shunt
 current, less the FVF bias, into the column line. One two-stage Miller amplifier
 is the comparator in the first phase and the mirror's regulating amplifier in the
-second. The technique follows "Wide Dynamic Range Readout for CMOS Pixel Using PWM
+second. Its output reaches the mirror's cascode gate (reg below) through a pass
+gate in the mode switch that is closed only while the amplifier regulates; in the
+first phase the cascode gate is held at vss, so the comparator drives only the mode
+latch. The technique follows "Wide Dynamic Range Readout for CMOS Pixel Using PWM
 and Direct Mode Sensing Techniques" (Gómez Ramírez et al.), section II.
 
 ```
