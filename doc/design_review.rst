@@ -87,7 +87,7 @@ netlists of the first cut, except C1; the run that made each is named.
        amplifier regulating the idle mirror as in direct mode, and subtracted
        while reading.
      - own row direct_mismatch, 30 samples at 8, 20 and 30 nA, column at 0.5 and
-       2.5 V, extracted core: 0.680 of the bound worst of 60 runs (``signoff run``),
+       2.5 V, extracted core: 0.814 of the bound worst of 60 runs (``signoff run``),
        against 4.15 before the sample.
    * - C2
      - A frame strobe before the comparator edge presents the running count, so a
@@ -124,7 +124,7 @@ unless another run is named.
        pre-charge is discharged from nbias, so it waits for the bias. The
        minimum first reset after power-up is 600 clocks (30 us).
      - sample bench (``make budget``): the hold node settles 24.4 to 25.9 us
-       after power-up at tt, ss_cold and ff_hot; startup row 0.217 of the bound
+       after power-up at tt, ss_cold and ff_hot; startup row 0.280 of the bound
        worst with a 600-clock first reset; logic self-check (``make logic-test``).
    * - S2
      - CPU time of the clocked channel deck with an az phase before each frame.
@@ -194,7 +194,7 @@ unless another run is named.
      - medium
      - The edge is measured after rst_pd's release, edge is checked low just
        before it, and a PWM (1 nA) and a direct (1 uA) first frame are read.
-     - rows startup (0.217 of the bound worst) and startup_edge (0 at every
+     - rows startup (0.280 of the bound worst) and startup_edge (0 at every
        corner).
    * - D6
      - No channel frame near the threshold, so a wrong flag at 30 nA went unseen.
@@ -225,7 +225,7 @@ unless another run is named.
      - The reset switch is driven by rst_sw, rst_hv gated by direct_b, so it
        closes only after the latch is cleared and S1 is open.
      - channel bench, figure vrst_excursion at the reset after the 10 uA frame:
-       23 mV at tt, 26 mV at ss_cold, 37 mV at ff_hot, the charge of pd taken
+       22 mV at tt, 25 mV at ss_cold, 41 mV at ff_hot, the charge of pd taken
        back from x's level through the reset switch.
 
 Checked and found sound by the first review: the signal polarity of the direct

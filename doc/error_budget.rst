@@ -51,7 +51,7 @@ Limit: 5 % of reading from 20 pA to 30 nA at every corner.
        ss_cold, 11.9 mV at ff_hot. Three sigma at ff_hot is 36 mV, 3.0 % of the
        gain, over its share. The own row pwm_mismatch, which reads the PWM
        error in each of 30 samples at 20 pA, 1 nA and 30 nA, stays met
-       (3.89 % worst, ``signoff run``).
+       (3.85 % worst, ``signoff run``).
    * - reset charge injection
      - 0.4 %
      - Step of pd when the reset switch opens, in the dark: +13.1 mV (1.09 % of
@@ -140,8 +140,9 @@ into 0.5 nA.
        bench, extracted core): 0.10 nA at tt, 0.06 nA at ss_cold, 0.70 nA at
        ff_hot, nearly all from a junction the extraction puts on the dummy MSD.
        With the dummy's drawn area the same decks drift -0.001, -0.029 and
-       -0.004 nA (run by hand, see the design failures). The hold row is met as
-       extracted (0.562 of the bound at ff_hot).
+       -0.004 nA (run by hand on the core before the mode switch's pass gate,
+       see the design failures). The hold row is met as extracted (0.508 of the
+       bound at ff_hot, ``signoff run``).
    * - sample: settling in az, and z against x between az and read
      - 0.1 nA
      - 0.1 %
@@ -162,7 +163,7 @@ into 0.5 nA.
    * - total
      - 1.0 nA
      - 5.0 %
-     - worst 0.390 of the bound, at ss_cold with the column at 0.5 V (direct
+     - worst 0.432 of the bound, at ff_hot with the column at 2.5 V (direct
        bench, row direct_reading, ``signoff run``)
 
 Noise is kept apart from this static budget. When the sample switch opens, the
@@ -220,7 +221,7 @@ with no term replaced.
 Mismatch
 --------
 The specification's mirror row holds the gain error at 1 uA to 2 % sigma. With the
-idle current sampled, the mirror bench measures 0.83 % sigma at tt over 30 samples
+idle current sampled, the mirror bench measures 1.04 % sigma at tt over 30 samples
 (row mirror_mismatch, ``signoff run``, and ``make budget``); the sample takes the
 offset part of the mismatch away, and the rest acts on Iph alone.
 
@@ -237,47 +238,47 @@ spread`` over its run logs, the same as ``make lowend``):
      - mean
      - sigma
      - worst
-     - samples over the 1 nA bound
+     - samples over the bound (1 nA, and 1.5 nA at 30 nA)
    * - 8 nA
      - 0.5 V
-     - 0.23 nA
-     - 0.09 nA
-     - 0.42 nA
+     - 0.22 nA
+     - 0.11 nA
+     - 0.46 nA
      - 0 of 30
    * - 8 nA
      - 2.5 V
-     - -0.16 nA
-     - 0.08 nA
-     - -0.31 nA
+     - -0.22 nA
+     - 0.10 nA
+     - -0.44 nA
      - 0 of 30
    * - 20 nA
-     - 0.5 V
-     - 0.22 nA
-     - 0.23 nA
-     - 0.68 nA
-     - 0 of 30
-   * - 20 nA
-     - 2.5 V
-     - -0.17 nA
-     - 0.22 nA
-     - -0.56 nA
-     - 0 of 30
-   * - 30 nA
      - 0.5 V
      - 0.21 nA
-     - 0.34 nA
-     - 0.90 nA
+     - 0.27 nA
+     - 0.81 nA
+     - 0 of 30
+   * - 20 nA
+     - 2.5 V
+     - -0.24 nA
+     - 0.27 nA
+     - -0.77 nA
+     - 0 of 30
+   * - 30 nA
+     - 0.5 V
+     - 0.20 nA
+     - 0.40 nA
+     - 1.11 nA
      - 0 of 30
    * - 30 nA
      - 2.5 V
-     - -0.18 nA
-     - 0.33 nA
-     - -0.76 nA
+     - -0.24 nA
+     - 0.40 nA
+     - -1.04 nA
      - 0 of 30
 
 Before the sample the same run gave 1.67 nA sigma at 8 nA, and 36 of 60 samples
 missed the bound. The remaining sigma grows with the light, as the gain mismatch
-of M2 and M3 does (1.1 % of Iph), and the mean moves by about 0.39 nA between the
+of M2 and M3 does (1.3 % of Iph), and the mean moves by about 0.45 nA between the
 two column levels: the step of w when the column switch closes couples onto the
-hold node (0.25 fF against 0.5 pF in the extracted mirror), and the sink's output
+hold node (0.24 fF against 0.5 pF in the extracted mirror), and the sink's output
 resistance does the rest.

@@ -51,29 +51,29 @@ same run ended SIGNOFF PASS.
 
 | figure | row | limit | worst | corner | source |
 | --- | --- | --- | --- | --- | --- |
-| PWM reading error, 20 pA to 30 nA | pwm_reading | at most 5 % | 1.53 % (0.85 % at best) | ff_hot | extracted core |
-| direct reading error over its bound, 8 nA to 10 uA, column at 0.5 and 2.5 V | direct_reading | at most 1 | 0.390 | ss_cold, 0.5 V | extracted core |
+| PWM reading error, 20 pA to 30 nA | pwm_reading | at most 5 % | 1.48 % (0.82 % at best) | ff_hot | extracted core |
+| direct reading error over its bound, 8 nA to 10 uA, column at 0.5 and 2.5 V | direct_reading | at most 1 | 0.432 | ff_hot, 2.5 V | extracted core |
 | wrong mode flags | mode_flag | 0 | 0 | all | extracted core with logic |
-| whole channel reading error over its bound | function_typical | at most 1 | 0.032 | tt | extracted core with logic |
-| whole channel reading error over its bound | function | at most 1 | 0.127 | ss_cold | extracted core with logic |
-| first frames after a 1 us supply ramp (1 nA and 1 uA), error over its bound | startup | at most 1 | 0.217 | tt | extracted core |
+| whole channel reading error over its bound | function_typical | at most 1 | 0.045 | tt | extracted core with logic |
+| whole channel reading error over its bound | function | at most 1 | 0.122 | ss_cold | extracted core with logic |
+| first frames after a 1 us supply ramp (1 nA and 1 uA), error over its bound | startup | at most 1 | 0.280 | ss_cold | extracted core |
 | first frames whose edge is high before rst_pd falls | startup_edge (own) | 0 | 0 | all | extracted core |
-| mirror gain error at 1 uA, sigma of 30 samples | mirror_mismatch | at most 2 % | 0.83 % | tt | extracted core |
-| mirror loop phase margin, 30 nA and 10 uA, column at both ends | mirror_loop_pm | at least 55 deg | 70.6 deg | ff_hot, 30 nA | extracted core |
-| FVF loop phase margin, 8 nA and 10 uA | fvf_loop_pm | at least 45 deg | 64.4 deg | ff_hot, 10 uA | extracted core |
+| mirror gain error at 1 uA, sigma of 30 samples | mirror_mismatch | at most 2 % | 1.04 % | tt | extracted core |
+| mirror loop phase margin, 30 nA and 10 uA, column at both ends | mirror_loop_pm | at least 55 deg | 67.6 deg | ff_hot, 30 nA, 0.5 V | extracted core |
+| FVF loop phase margin, 8 nA and 10 uA | fvf_loop_pm | at least 45 deg | 67.0 deg | ff_hot, 10 uA | extracted core |
 | analog supply power in the dark | dark_power | at most 30 uW | 13.3 uW | tt | extracted core |
-| PWM reading error at 5 pA, 70 C (stretch) | pwm_dim | at most 10 % | 3.96 % | ff_hot | extracted core |
+| PWM reading error at 5 pA, 70 C (stretch) | pwm_dim | at most 10 % | 3.85 % | ff_hot | extracted core |
 | count presented by a strobe before any edge | dark_frame (own) | 524287 | 524287 | tt | extracted core with logic |
-| direct reading at 8, 20, 30 nA under mismatch, every sample | direct_mismatch (own) | at most 1 | 0.680 | tt, 0.5 V | extracted core |
-| PWM reading at 20 pA, 1 nA, 30 nA under mismatch, every sample | pwm_mismatch (own) | at most 5 % | 3.89 % | tt | extracted core |
+| direct reading at 8, 20, 30 nA under mismatch, every sample | direct_mismatch (own) | at most 1 | 0.814 | tt, 20 nA, 0.5 V | extracted core |
+| PWM reading at 20 pA, 1 nA, 30 nA under mismatch, every sample | pwm_mismatch (own) | at most 5 % | 3.85 % | tt | extracted core |
 | lowest pd after the edge, 8 nA to 10 uA | pd_undershoot (own) | at least -0.2 V | 0.101 V | ss_cold, 0.5 V | extracted core |
-| direct reading at 8 nA at the end of a 2^19-count frame | hold (own) | at most 1 | 0.575 | ff_hot | extracted core |
+| direct reading at 8 nA at the end of a 2^19-count frame | hold (own) | at most 1 | 0.508 | ff_hot | extracted core |
 | model against transistors | model_agreement | at most 1 | not built | | |
 | logic bench, reset test, flow slack and violations | logic_bench, logic_reset, flow_* | | not built | | |
 
-The comparator delay on the 30 nA ramp is 36.9 ns at tt, 35.7 ns at ss_cold and
-38.6 ns at ff_hot (pwm bench, same run). The vrst excursion at the reset after the
-channel bench's 10 uA frame is 23 mV at tt, 26 mV at ss_cold and 37 mV at ff_hot.
+The comparator delay on the 30 nA ramp is 35.4 ns at tt, 34.3 ns at ss_cold and
+36.9 ns at ff_hot (pwm bench, same run). The vrst excursion at the reset after the
+channel bench's 10 uA frame is 22 mV at tt, 25 mV at ss_cold and 41 mV at ff_hot.
 Both planted faults of this configuration and of signoff/core.toml are caught in the
 same run: the Miller switch driven with the wrong polarity fails mirror_loop_pm, and
 the dropped substrate tie fails `make rules`.
@@ -116,7 +116,7 @@ the sink rows and the pair's well set the cell's outline. A vss metal3 strip cov
 the gate bar, a vss metal4 wall stands between w and the hold via stack, and the
 bottom plate is carried on over col and connect. The control lines leave the switches
 downwards, away from hold. In the extracted netlist the wiring capacitance onto hold
-is 0.25 fF from w and under 0.1 fF from each of col, connect, sample, sample_b and
+is 0.24 fF from w and under 0.1 fF from each of col, connect, sample, sample_b and
 charge.
 
 ![amplifier (left), FVF (middle) and mirror (right)](doc/core_layout.png)
@@ -124,10 +124,11 @@ charge.
 | block | DRC errors | LVS | area | wiring capacitance |
 | --- | --- | --- | --- | --- |
 | amp | 0 | match | 2002.9 um2 | 71.8 fF |
-| fvf | 0 | match | 3116.6 um2 | 176.4 fF |
-| mirror | 0 | match | 2909.2 um2 | 160.4 fF |
+| fvf | 0 | match | 3116.6 um2 | 174.2 fF |
+| mirror | 0 | match | 3154.6 um2 | 179.5 fF |
 
-Figures are from `signoff run signoff/core.toml --only drc,lvs,pex -j 2`. The configuration
+Figures are from the `signoff run signoff/core.toml` that `.ci/run` ran from a clean
+clone of this revision. The configuration
 signoff/core.toml (kind analog) holds the three core blocks and one own row on each
 block alone, simulated on the extracted netlists. No limits file is locked for it,
 so its corners repeat the channel's.
@@ -135,8 +136,8 @@ so its corners repeat the channel's.
 | row | figure | limit | tt | ss_cold | ff_hot |
 | --- | --- | --- | --- | --- | --- |
 | amp_delay | comparator delay on the 30 nA ramp | at most 40 ns | 37.3 ns | 35.8 ns | 39.2 ns |
-| fvf_drop | vdd - x at 100 nA | 0.2 to 0.6 V | 0.279 V | 0.260 V | 0.306 V |
-| mirror_gain | gain error of the column current at 1 uA into x | -2 to 2 % | -0.030 % | -0.028 % | -0.032 % |
+| fvf_drop | vdd - x at 100 nA | 0.2 to 0.6 V | 0.231 V | 0.215 V | 0.255 V |
+| mirror_gain | gain error of the column current at 1 uA into x | -2 to 2 % | -0.031 % | -0.029 % | -0.035 % |
 
 The limit of amp_delay comes from the error budget. The mirror_gain bench
 (benches/core_mirror.sp) wires the mirror with the amplifier and the FVF in direct
@@ -150,15 +151,16 @@ and sample rises until the end of az, when sample falls and connect rises again.
 14 us after the step. Charge and connect are driven at vdd level. Sample and sample_b
 are driven at vsw, which the bench builds from the same PMOS stack and NMOS diodes as
 the mode switches (1.65 V at tt, 1.75 V at ss_cold, 1.51 V at ff_hot). The dark
-column current between connect and the step is -0.31 nA at tt, -0.28 nA at ss_cold
-and -0.34 nA at ff_hot, against -0.15, -0.14 and -0.18 nA on the schematic. With the
-0.25 fF from w to hold taken out of a copy of the extracted netlist, the tt figure
-is -0.19 nA, so most of the difference is w's step at connect coupling onto the
-0.5 pF hold node. The dark column current figures come from single runs of the
-bench with `signoff sim signoff/core.toml core_mirror --corner CORNER -j 2`, on the
-extracted netlist and with --schematic. The row figures in the table are those of
-the `signoff run signoff/core.toml` that `.ci/run` ran from a clean clone (SIGNOFF
-PASS: drc, lvs, pex, the three rows and the dropped-tie fault).
+column current between connect and the step is -0.31 nA at tt, -0.29 nA at ss_cold
+and -0.36 nA at ff_hot, against -0.17, -0.16 and -0.26 nA on the schematic. With the
+0.24 fF from w to hold taken out of a copy of the extracted netlist (run by hand
+with ngspice), the tt figure is -0.20 nA, so most of the difference is w's step at
+connect coupling onto the 0.5 pF hold node. The dark column current figures come
+from single runs of the bench with `signoff sim signoff/core.toml core_mirror
+--corner tt,ss_cold,ff_hot`, on the extracted netlist and with --schematic. The row
+figures in the table are those of the `signoff run signoff/core.toml` that `.ci/run`
+ran from a clean clone (SIGNOFF PASS: drc, lvs, pex, the three rows and the
+dropped-tie fault).
 
 Two of the kit's rules are also measured by the project's own KLayout DRC scripts
 (rules/), run by `make rules` on every drawn block: LU.b (every part of an N+ area
@@ -214,9 +216,9 @@ residue is the only offset left.
 
 | timing | minimum | set by |
 | --- | --- | --- |
-| rst width (N_az) | 260 clocks (13 us) | the sample settles within 0.05 nA (0.1 mV on the hold node) 11.2 to 11.6 us after a 10 uA frame at tt, ss_cold and ff_hot (sample bench, `make budget`, column at 1.5 V) |
-| first rst after power-up | 600 clocks (30 us) | the bias and the first sample settle 24.9 to 25.3 us after a 1 us supply ramp (sample bench, `make budget`) |
-| edge to strobe, direct reading | 10 us (200 clocks) | the column is within 0.1 nA of its final value 8.3 us after the edge at worst (settling bench, `make budget`, 8 nA, ff_hot) |
+| rst width (N_az) | 260 clocks (13 us) | the sample settles within 0.05 nA (0.1 mV on the hold node) 11.5 to 11.9 us after a 10 uA frame at tt, ss_cold and ff_hot (sample bench, `make budget`, column at 1.5 V) |
+| first rst after power-up | 600 clocks (30 us) | the bias and the first sample settle 24.4 to 25.9 us after a 1 us supply ramp (sample bench, `make budget`) |
+| edge to strobe, direct reading | 10 us (200 clocks) | the column is within 0.1 nA of its final value 8.6 us after the edge at worst (settling bench, `make budget`, ff_hot) |
 | threshold count | 90 | every channel frame outside 8 to 30 nA counts at least 43 clocks away from it (channel bench, every corner) |
 
 az and rst_pd are defined from the first clock edge at which rst is sampled high,
@@ -258,26 +260,28 @@ The tools also include Magic and KLayout for the layout.
 CPU time of each bench's nominal runs at tt, taken as `make cputime` takes it
 (`/usr/bin/time` around `signoff sim signoff/channel.toml BENCH --corner tt
 --samples 0`, signoff's own start included). The ten benches ran one after another
-on this revision, while `make budget` and `make crossings` ran beside them on three
-cores each. One ngspice thread a run.
+on this revision, with `make crossings` on four cores beside the first benches and
+a clean-clone `.ci/run` on all eight cores beside the later ones, from the channel
+bench on. One ngspice thread a run.
 
 | bench | runs at tt | CPU time |
 | --- | --- | --- |
-| pwm | 1 (9 inputs, 20 pA to 30 nA) | 302.1 s |
-| pwm_dim | 1 (5 pA, 70 C) | 284.6 s |
-| direct | 2 (column at 0.5 and 2.5 V, 5 inputs each) | 170.3 s |
-| channel | 3 decks (186.6, 162.9 and 167.2 s), logic in d_cosim | 520.5 s |
-| startup | 1 | 63.8 s |
-| hold | 1 | 94.3 s |
-| mirror | 1 (one sample; the row runs 30) | 23.7 s |
-| loop | 4 (30 nA and 10 uA, column at both ends) | 14.6 s |
-| fvf | 2 (8 nA and 10 uA) | 21.2 s |
-| dark | 1 | 17.5 s |
+| pwm | 1 (9 inputs, 20 pA to 30 nA) | 238.1 s |
+| pwm_dim | 1 (5 pA, 70 C) | 194.5 s |
+| direct | 2 (column at 0.5 and 2.5 V, 5 inputs each) | 146.6 s |
+| channel | 3 decks (179.9, 156.1 and 157.4 s), logic in d_cosim | 496.2 s |
+| startup | 1 | 51.1 s |
+| hold | 1 | 79.1 s |
+| mirror | 1 (one sample; the row runs 30) | 18.8 s |
+| loop | 4 (30 nA and 10 uA, column at both ends) | 14.5 s |
+| fvf | 2 (8 nA and 10 uA) | 9.3 s |
+| dark | 1 | 16.7 s |
 
-The longest single run is the pwm deck. With six other simulations sharing the
-machine it took 302.1 s, just over the 5 minute budget; timed the same way with
-nothing else running it took 252.6 s (4.2 minutes). The channel's longest deck took
-186.6 s (3.1 minutes).
+The longest single run is the pwm deck, 238.1 s (4.0 minutes) against the 5 minute
+budget; the channel's longest deck took 179.9 s (3.0 minutes). In the clean-clone
+`.ci/run` of this revision, with eight runs side by side, the longest deck was the
+channel's first at ss_cold, 293.9 s. That whole `.ci/run` took 26.7 minutes of wall
+time on 8 cores, against the 30 minutes aimed at.
 
 ## Documents
 
