@@ -55,3 +55,11 @@ cw_reg_b reg_b 0 8f
 .nodeset v(xcore.xswitch.q)={vdd} v(xcore.xswitch.qb)=0 v(xcore.reg_on)={vdd} v(xcore.reg_b)=0 v(xcore.xswitch.direct)={vdd}
 .nodeset v(xcore.x)={vdd-0.3} v(xcore.pd)={vdd-0.3}
 .nodeset v(xcore.z)={vdd-0.3} v(xcore.xmirror.w)={vcol} v(xcore.col)={vcol}
+
+* the shunt gate's level at the input current, for the bench's nodeset on y,
+* so that newton starts near it
+* (source-gate drop of M2 near 8 nA and near 10 uA at the corners' supplies
+* 3.0, 3.3 and 3.6 V: 0.65, 0.55, 0.43 V and 0.90, 0.83, 0.73 V)
+.param ysg_low={vdd < 3.15 ? 0.65 : vdd > 3.45 ? 0.43 : 0.55}
+.param ysg_high={vdd < 3.15 ? 0.90 : vdd > 3.45 ? 0.73 : 0.83}
+.param ystart={iph > 1u ? vdd-ysg_high : vdd-ysg_low}

@@ -9,12 +9,8 @@ xcore y y out reg core
 vinject reg out dc 0 ac 1
 iinject 0 out dc 0 ac 0
 
-* the shunt gate's level at the input current, so that newton starts near it
-* (source-gate drop of M2 near 8 nA and near 10 uA at the corners' supplies
-* 3.0, 3.3 and 3.6 V: 0.65, 0.55, 0.43 V and 0.90, 0.83, 0.73 V)
-.param ysg_low={vdd < 3.15 ? 0.65 : vdd > 3.45 ? 0.43 : 0.55}
-.param ysg_high={vdd < 3.15 ? 0.90 : vdd > 3.45 ? 0.73 : 0.83}
-.param ystart={iph > 1u ? vdd-ysg_high : vdd-ysg_low}
+* the shunt gate's level at the input current (ystart, from the fixture), so that
+* newton starts near it
 .nodeset v(y)={ystart} v(xcore.xmirror.boost)=0
 
 * newton lands on the mode latch's metastable point or fails outright without a
