@@ -281,7 +281,9 @@ The longest single run is the pwm deck, 238.1 s (4.0 minutes) against the 5 minu
 budget; the channel's longest deck took 179.9 s (3.0 minutes). In the clean-clone
 `.ci/run` of this revision, with eight runs side by side, the longest deck was the
 channel's first at ss_cold, 293.9 s. That whole `.ci/run` took 26.7 minutes of wall
-time on 8 cores, against the 30 minutes aimed at.
+time on 8 cores, against the 30 minutes aimed at. A later clean-clone `.ci/run`,
+after the fvf and loop benches' starting guess moved into their shared fixture
+(the same row figures), took 29.0 minutes.
 
 ## Documents
 
