@@ -1,5 +1,5 @@
 direct-mode reading of the whole channel, 8 nA to 10 uA
-.param iph=1u vcol=1.5 lowend=0
+.param iph=1u vcol=1.5 lowend=0 points=0
 .include $ROOT/spice/channel.spice
 .include $ROOT/benches/fixture.spice
 .include $ROOT/benches/timing.spice
@@ -11,17 +11,22 @@ iph pd 0 {iph}
 .options method=gear reltol=1e-4 abstol=1e-14 chgtol=1e-17
 .csparam vcol_now={vcol}
 .csparam lowend_run={lowend}
+.csparam points_run={points}
 .csparam release={trelease}
 .csparam edge_to_strobe={tes}
 .csparam window={twin}
 .csparam vmid={vdig/2}
 .control
 set num_threads=1
-* the low end alone, for the mismatch run
+* the low end alone, for the mismatch run; the model's agreement takes the ends,
+* the handover and points between those of the fit
 if lowend_run gt 0.5
   compose currents values 8n 20n 30n
 else
   compose currents values 8n 20n 100n 1u 10u
+end
+if points_run gt 0.5
+  compose currents values 12n 25n 50n 500n 10u
 end
 let pd_min = 10
 let index = 0

@@ -1,5 +1,5 @@
 pwm reading of the whole channel without the clock, 20 pA to 30 nA
-.param iph=1n vcol=1.5 mismatch=0
+.param iph=1n vcol=1.5 mismatch=0 points=0
 .include $ROOT/spice/channel.spice
 .include $ROOT/benches/fixture.spice
 .include $ROOT/benches/timing.spice
@@ -10,16 +10,21 @@ iph pd 0 {iph}
 
 .options method=gear reltol=1e-4 abstol=1e-14 chgtol=1e-17
 .csparam mismatch_run={mismatch}
+.csparam points_run={points}
 .csparam release={trelease}
 .csparam vmid={vdd/2}
 .csparam vmid_dig={vdig/2}
 .control
 set num_threads=1
-* both ends and the handover alone, for the mismatch run
+* both ends and the handover alone, for the mismatch run; the model's agreement
+* takes the ends, the handover and points between those of the fit
 if mismatch_run gt 0.5
   compose currents values 20p 1n 30n
 else
   compose currents values 20p 50p 100p 300p 1n 3n 8n 15n 30n
+end
+if points_run gt 0.5
+  compose currents values 20p 200p 2n 12n 25n
 end
 let index = 0
 while index lt length(currents)

@@ -1,0 +1,138 @@
+comparator path for the model: pd, reset switch, amplifier and mode switches in pwm mode
+* The leaves are wired here as the channel wires them, so that the model's parameters
+* come from the blocks and not from spice/channel.spice. The mirror is in place because
+* the amplifier regulates it in az, which sets the comparator's state at the release.
+.param iph=30n rhold=1e15 vhold=2.1 vcol=1.5
+.include $ROOT/benches/timing.spice
+.include $ROOT/benches/reset_drive.spice
+vdd vdd 0 {vdd}
+vdig vdig 0 {vdig}
+vrst_src vrst_s 0 {vrst}
+rrst_src vrst_s vrst 1k
+vref_src vref_s 0 {vref}
+rref_src vref_s vref 1k
+cvref vref 0 1p
+ibias_src vdd ibias 100n
+rbias_src ibias 0 1g
+
+* photodiode, and a holding source that is open except in the leakage run
+cpd pd 0 {cpd}
+iph pd 0 {iph}
+vhold_src held 0 {vhold}
+rhold held pd {rhold}
+
+xreset pd vrst pd_well rst_sw vdd 0 pd_reset
+xamp inp inn out reg reg_b nbias vdd 0 amp
+xfvf x y ibias nbias ncas vdd 0 fvf
+xmirror x y z cas_gate col nbias ncas sample sample_b charge connect connect_b vdd 0 mirror
+xswitch pd x z vref vrst pd_well inp inn out rst az rst_sw reg reg_b sample sample_b charge connect connect_b
++ edge cas_gate nbias ncas vdd vdig 0 mode_switch
+
+* column line, the logic's input and wire loads
+vcol_src col_s 0 {vcol}
+rcol_src col_s col 5k
+ccol col 0 {ccol}
+cedge edge 0 5f
+cw_pd pd 0 2f
+cw_pd_well pd_well 0 5f
+cw_vrst vrst 0 20f
+cw_inn inn 0 2f
+cw_inp inp 0 2f
+cw_out out 0 8f
+cw_reg reg 0 8f
+cw_reg_b reg_b 0 8f
+cw_rst_sw rst_sw 0 5f
+cw_nbias nbias 0 10f
+cw_ncas ncas 0 10f
+cw_x x 0 5f
+cw_z z 0 5f
+cw_col col 0 10f
+cw_cas_gate cas_gate 0 5f
+cw_sample sample 0 5f
+cw_sample_b sample_b 0 5f
+cw_charge charge 0 5f
+cw_connect connect 0 5f
+cw_connect_b connect_b 0 5f
+
+* the hold node has no dc path outside az
+.ic v(xmirror.hold)=0.7
+
+.options method=gear reltol=1e-4 abstol=1e-16 chgtol=1e-18
+.csparam release={trelease}
+.csparam vmid={vdig/2}
+.csparam vrst_level={vrst}
+.csparam vref_level={vref}
+.csparam vhold_level={vhold}
+.control
+set num_threads=1
+* results live in vectors made before the first run, because a vector made after a
+* run belongs to that run's plot and is lost at the next
+let ileak = 0
+let t_rel_fast = -1
+let t_high = -1
+let t_low = -1
+let t_edge_fast = -1
+let t_rel_slow = -1
+let t_edge_slow = -1
+
+* leakage out of pd with pd held at mid swing, once the reset switch is open
+alterparam iph = 0
+alterparam rhold = 1
+reset
+let tstop = release + 10u
+let leak_from = release + 8u
+tran 20n $&tstop 0 20n
+meas tran held_current avg i(vhold_src) from=$&leak_from to=$&tstop
+let ileak = -held_current
+
+* the 30 nA ramp: capacitance, start level and the comparator's delay
+alterparam rhold = 1e15
+alterparam iph = 30n
+reset
+let tstop = release + 3.5u
+tran 1n $&tstop 0 1n
+meas tran rel when v(rst)=$&vmid fall=1
+let t_rel_fast = rel
+meas tran high when v(pd)=2.4 fall=1 from=$&t_rel_fast
+meas tran low when v(pd)=1.8 fall=1 from=$&t_rel_fast
+meas tran fired when v(edge)=$&vmid rise=1 from=$&t_rel_fast
+let t_high = high
+let t_low = low
+let t_edge_fast = fired
+
+* the 1 nA ramp: the trip level, where the delay is a small part of the period
+alterparam iph = 1n
+reset
+let tstop = release + 90u
+tran 20n $&tstop 0 20n
+meas tran rel when v(rst)=$&vmid fall=1
+let t_rel_slow = rel
+meas tran fired when v(edge)=$&vmid rise=1 from=$&t_rel_slow
+let t_edge_slow = fired
+
+if t_rel_fast lt 0 or t_high le t_rel_fast or t_low le t_high or t_edge_fast le t_low
+  echo error: the 30 nA ramp is incomplete
+  quit 1
+end
+if t_rel_slow lt 0 or t_edge_slow le t_rel_slow
+  echo error: the 1 nA ramp is incomplete
+  quit 1
+end
+
+* T = q / (iph + ileak) + td at both currents, with q = cint * (vrst - vinj - vref - offset)
+let fast = 30n + ileak
+let slow = 1n + ileak
+let slope = 0.6 / (t_low - t_high)
+let cint = fast / slope
+let vstart = 2.4 + slope * (t_high - t_rel_fast)
+let vinj = vrst_level - vstart
+let period_fast = t_edge_fast - t_rel_fast
+let period_slow = t_edge_slow - t_rel_slow
+let charge = (period_slow - period_fast) / (1 / slow - 1 / fast)
+let td = period_fast - charge / fast
+let offset = vstart - charge / cint - vref_level
+let vrst = vrst_level
+let vref = vref_level
+print cint vrst vinj vref offset td ileak
+.endc
+.end
