@@ -47,3 +47,9 @@ $(LOGIC_BUILD)/synth.log: $(LOGIC_RTL)
 
 synth-check: $(LOGIC_BUILD)/synth.log
 	@grep -E '^ +[0-9]+ +cells$$' $< | tail -1
+
+# stock flow of the logic
+.PHONY: flow
+
+flow:
+	cd $(ROOT) && SIGNOFF_DIR= tclsh scripts/flow.tcl
