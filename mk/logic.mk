@@ -10,7 +10,7 @@ LOGIC_COSIM_RTL := $(ROOT)/rtl/channel_logic_cosim.sv
 LOGIC_BUILD := $(LOGIC_PREFIX)build/logic
 COSIM_BUILD := $(LOGIC_PREFIX)build/cosim
 
-.PHONY: cosim logic-test fit-test synth-check logic-threshold-stamp
+.PHONY: cosim logic-test logic-bench fit-test synth-check logic-threshold-stamp
 
 # cosim model
 # The stamp changes only when THRESHOLD does, so a new value rebuilds the
@@ -34,6 +34,14 @@ $(LOGIC_BUILD)/logic_tb.vvp: $(ROOT)/tests/logic_tb.sv $(LOGIC_RTL)
 logic-test: $(LOGIC_BUILD)/logic_tb.vvp
 	vvp -n $< > $(LOGIC_BUILD)/logic_tb.log; status=$$?; cat $(LOGIC_BUILD)/logic_tb.log; \
 		test $$status -eq 0 && grep -q '^logic_tb: [0-9]* passed, 0 failed$$' $(LOGIC_BUILD)/logic_tb.log
+
+# self-checking bench around the channel model, at each corner's parameters
+logic-bench:
+	@mkdir -p $(ROOT)/build/logic
+	cd $(ROOT) && tclsh scripts/logic_bench.tcl > build/logic/logic_bench.log; status=$$?; \
+		cat $(ROOT)/build/logic/logic_bench.log; \
+		test $$status -eq 0 && grep -q '^failures = 0$$' $(ROOT)/build/logic/logic_bench.log && \
+		grep -q '^unknown_outputs = 0$$' $(ROOT)/build/logic/logic_bench.log
 
 # fit tests
 fit-test:

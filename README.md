@@ -69,7 +69,9 @@ same run ended SIGNOFF PASS.
 | lowest pd after the edge, 8 nA to 10 uA | pd_undershoot (own) | at least -0.2 V | 0.101 V | ss_cold, 0.5 V | extracted core |
 | direct reading at 8 nA at the end of a 2^19-count frame | hold (own) | at most 1 | 0.508 | ff_hot | extracted core |
 | model against transistors | model_agreement | at most 1 | not built | | |
-| logic bench, reset test, flow slack and violations | logic_bench, logic_reset, flow_* | | not built | | |
+| failed checks of the logic bench around the model | logic_bench | 0 | not in that run | | RTL with the model |
+| logic outputs unknown after reset | logic_reset | 0 | not in that run | | RTL with the model |
+| flow slack and violations | flow_* | | not built | | |
 
 The comparator delay on the 30 nA ramp is 35.4 ns at tt, 34.3 ns at ss_cold and
 36.9 ns at ff_hot (pwm bench, same run). The vrst excursion at the reset after the
@@ -77,6 +79,13 @@ channel bench's 10 uA frame is 22 mV at tt, 25 mV at ss_cold and 41 mV at ff_hot
 Both planted faults of this configuration and of signoff/core.toml are caught in the
 same run: the Miller switch driven with the wrong polarity fails mirror_loop_pm, and
 the dropped substrate tie fails `make rules`.
+
+The logic bench was run apart from that run, with the model's tt parameters
+only. It missed 7 of 73 checks, all of them PWM readings between 6.0 and 6.8 %
+high against the 5 % bound, and found no output unknown after reset. The
+wrapping counter (tests/faults/wrapping_counter.patch), applied by hand to a
+copy, adds one failed check at tt (saturated_late_edge.count), but logic_bench
+already fails without it.
 
 The rows and items that stand open, with their reasons and best figures, are in
 signoff/pending, which CI prints. The crossing corners are recorded in
@@ -248,7 +257,8 @@ make test       # the test command: builds, runs the fit and logic tests, then s
 
 Other targets: `make fit` refits the four constants at typical from the pwm and
 direct benches, `make lowend` runs the direct reading at 8, 20 and 30 nA over 30
-mismatch samples, `make cputime` times each bench at typical, `make budget` runs
+mismatch samples, `make cputime` times each bench at typical, `make logic-bench` runs the
+logic's self-checking bench around the model at each corner's parameters, `make budget` runs
 the budget benches at tt, ss_cold and ff_hot with their mismatch samples and prints
 every figure of the error budget with its corner and run, `make layout` and
 `make rules` draw the core and run the project's own rule scripts on it, and
