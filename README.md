@@ -69,7 +69,9 @@ same run ended SIGNOFF PASS.
 | lowest pd after the edge, 8 nA to 10 uA | pd_undershoot (own) | at least -0.2 V | 0.101 V | ss_cold, 0.5 V | extracted core |
 | direct reading at 8 nA at the end of a 2^19-count frame | hold (own) | at most 1 | 0.508 | ff_hot | extracted core |
 | model against transistors | model_agreement | at most 1 | not built | | |
-| logic bench, reset test, flow slack and violations | logic_bench, logic_reset, flow_* | | not built | | |
+| failed checks of the logic bench around the model | logic_bench | 0 | not in that run | | RTL with the model |
+| logic outputs unknown after reset | logic_reset | 0 | not in that run | | RTL with the model |
+| flow slack and violations | flow_* | | not built | | |
 
 The comparator delay on the 30 nA ramp is 35.4 ns at tt, 34.3 ns at ss_cold and
 36.9 ns at ff_hot (pwm bench, same run). The vrst excursion at the reset after the
@@ -248,7 +250,8 @@ make test       # the test command: builds, runs the fit and logic tests, then s
 
 Other targets: `make fit` refits the four constants at typical from the pwm and
 direct benches, `make lowend` runs the direct reading at 8, 20 and 30 nA over 30
-mismatch samples, `make cputime` times each bench at typical, `make budget` runs
+mismatch samples, `make cputime` times each bench at typical, `make logic-bench` runs the
+logic's self-checking bench around the model at each corner's parameters, `make budget` runs
 the budget benches at tt, ss_cold and ff_hot with their mismatch samples and prints
 every figure of the error budget with its corner and run, `make layout` and
 `make rules` draw the core and run the project's own rule scripts on it, and
