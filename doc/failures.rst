@@ -269,3 +269,17 @@ at ss_cold (vdd - 0.55 V at tt and vdd - 0.43 V at ff_hot). The starting guess o
 in the fvf and loop benches now follows the supply, as the bias line's guess does,
 and every run of both benches converges by gmin stepping without the transient
 fallback (``signoff sim signoff/channel.toml fvf loop --corner ss_cold,tt,ff_hot``).
+
+Model's comparator path without the mirror
+------------------------------------------
+The first model_front bench held x with the FVF and a copy of M2 alone, and hung z
+on x through 10 kOhm. Without M3 and M4 the amplifier had no loop to regulate in az,
+so its output sat at a rail when az fell. The bench then read pd's start level 52 mV
+above vrst (14.7 mV with the loop in place) and 0.29 pA flowing into pd 8 us after
+the release (6 fA with the loop). The charge over the swing came out at 76.3 fC
+against the channel's 74.0 fC, and the model read every PWM point 3 to 4.5 % low
+(model_agreement 1.46 at tt, `signoff sim signoff/channel.toml model --corner tt`).
+The mirror and the column line now stand in the bench as the channel has them, so
+that the amplifier regulates in az and leaves the comparator's first stage where the
+channel leaves it. The worst PWM point then agrees within 0.04 of the bound at the
+three corners.

@@ -1,0 +1,502 @@
+Wide-dynamic-range pixel channel
+================================
+
+The channel reads one photodiode from 20 pA to 10 uA (about 114 dB) as a single
+transfer, in IHP SG13G2 on the 3.3 V devices (sg13_hv_nmos, sg13_hv_pmos). Dim light
+is read by pulse-width modulation: the photocurrent discharges the photodiode node
+pd from vrst (2.7 V) and the logic counts the 20 MHz clocks until pd crosses vref
+(1.5 V). When the comparator fires, a mode latch moves the channel into direct
+mode, in which a PMOS flipped-voltage follower (FVF) takes the photocurrent and a
+regulated mirror copies it into the column line. One two-stage Miller amplifier is
+the comparator in the first phase and the mirror's regulating amplifier in the
+second. Before each frame the idle current of the mirror is sampled and held (az),
+and it is subtracted from the column for the rest of the frame, so that the offsets
+of the direct path cancel without a trim. Both readings are valid from 8 to 30 nA,
+so the handover leaves no gap. The technique follows "Wide Dynamic Range Readout for
+CMOS Pixel Using PWM and Direct Mode Sensing Techniques" (Gómez Ramírez et al.),
+section II.
+
+The IP consists of the analog channel (spice/channel.spice over five xschem leaf
+cells), the logic (rtl/channel_logic.sv) and a real-number model of the channel for
+chip simulations (model/channel_model.sv).
+
+Block diagram
+-------------
+
+::
+
+              vrst                 vdd
+               |                    |
+          +----------+        +-----------+  y   +--------------------+
+   rst -->| pd_reset |        |    fvf    |----->|       mirror       |---> col
+          +----------+        | M1, sinks |      | M2 M3 M4, sink     |
+               | pd           |  bias     |  x   +--------------------+
+   photo  ----+---------S1----+-----------+------+         ^ reg   | z
+   diode      |                                            |       |
+              +---S2--> inn  +-------+  out ---------------+       |
+     vref ---------S3--> inp |  amp  |------> mode latch --> direct, edge --> logic
+              z ---S2--> inn +-------+         (mode_switch)
+              x ---S3--> inp
+
+.. list-table::
+   :header-rows: 1
+
+   * - block
+     - contents
+   * - pd_reset
+     - reset PMOS from vrst to pd and its gate driver
+   * - amp
+     - NMOS input pair, PMOS second stage, switched Miller capacitor
+   * - fvf
+     - follower M1, its cascoded bias sink, Cf, the gate bias of M1 and the bias diode
+   * - mirror
+     - shunt M2 and copy M3 in common centroid, cascode M4, the sampled subtraction
+       sink with its hold capacitor, column switch S4
+   * - mode_switch
+     - mode latch, S1, S2 and S3, the Miller and az switch drivers, the pass gate from
+       the amplifier to M4's gate, the level shifters
+   * - channel_logic
+     - edge synchroniser, saturating 19-bit counter, threshold compare, output
+       registers, az and rst_pd
+
+Pins
+----
+
+.. list-table:: Analog channel (subcircuit channel)
+   :header-rows: 1
+
+   * - pin
+     - direction
+     - description
+   * - vdd
+     - supply
+     - analog supply
+   * - vdig
+     - supply
+     - logic supply of the level shifters
+   * - vss
+     - supply
+     - ground
+   * - pd
+     - inout
+     - photodiode node; the photodiode and its 50 fF are outside the channel
+   * - vrst
+     - input
+     - reset level
+   * - vref
+     - input
+     - comparator reference
+   * - ibias
+     - input
+     - bias current into the pin
+   * - col
+     - output
+     - column current, into the column ADC's input
+   * - rst
+     - input
+     - photodiode reset (the logic's rst_pd), vdig level, active high
+   * - az
+     - input
+     - idle-current sample (the logic's az), vdig level, active high
+   * - edge
+     - output
+     - comparator edge, vdig level
+
+.. list-table:: Logic (module channel_logic)
+   :header-rows: 1
+
+   * - port
+     - direction
+     - description
+   * - clk
+     - input
+     - 20 MHz clock
+   * - rst
+     - input
+     - frame reset, active high, synchronous to clk
+   * - frame
+     - input
+     - frame strobe, synchronous to clk
+   * - edge
+     - input
+     - comparator edge from the channel, asynchronous
+   * - threshold[18:0]
+     - input
+     - direct-mode threshold count
+   * - count[18:0]
+     - output
+     - clocks from the fall of rst_pd to the first synchronised rising edge
+   * - direct
+     - output
+     - count below threshold, the column current is the reading
+   * - valid
+     - output
+     - outputs updated by a strobe since rst_pd
+   * - az
+     - output
+     - idle-current sample, rst delayed by one clock
+   * - rst_pd
+     - output
+     - photodiode reset, rises with az and falls K = 4 clocks after it
+
+The port edge is an escaped identifier in SystemVerilog (``\edge``), because edge is
+a keyword.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - quantity
+     - min
+     - typ
+     - max
+   * - vdd
+     - 3.0 V
+     - 3.3 V
+     - 3.6 V
+   * - vdig
+     - 1.08 V
+     - 1.2 V
+     - 1.32 V
+   * - temperature
+     - 0 C
+     - 27 C
+     - 70 C
+   * - vrst
+     -
+     - 2.7 V
+     -
+   * - vref
+     -
+     - 1.5 V
+     -
+   * - ibias
+     -
+     - 100 nA
+     -
+   * - photodiode capacitance
+     -
+     - 50 fF
+     -
+   * - column line capacitance
+     -
+     - 2 pF
+     -
+   * - column voltage
+     - 0.5 V
+     -
+     - 2.5 V
+   * - clock
+     -
+     - 20 MHz
+     -
+   * - photocurrent
+     - 20 pA
+     -
+     - 10 uA
+
+The corners are tt (3.3 V, 27 C, typical passives), ss_cold (3.0 V, 0 C, wcs) and
+ff_hot (3.6 V, 70 C, bcs).
+
+Timing
+------
+
+A frame starts with rst held for at least the minimum width. The logic raises az
+for the whole of rst and keeps rst_pd high for K = 4 clocks after it. When rst_pd
+falls, pd ramps down and the count runs until the comparator edge. At the frame
+strobe the logic presents the count and the direct flag, and in direct mode the
+column ADC samples col.
+
+.. list-table::
+   :header-rows: 1
+
+   * - parameter
+     - value
+     - source
+   * - minimum rst width
+     - 260 clocks (13 us)
+     - the sample settles within 0.05 nA 11.5 to 11.9 us after a 10 uA frame
+       (sample bench, ``make budget``, extracted core)
+   * - first rst after power-up
+     - 600 clocks (30 us)
+     - the bias and the first sample settle 24.4 to 25.9 us after a 1 us supply ramp
+       (sample bench, ``make budget``)
+   * - az
+     - the whole of rst
+     - set by the logic
+   * - edge to strobe, direct reading
+     - 10 us (200 clocks)
+     - the column is within 0.1 nA of its final value 8.6 us after the edge at worst
+       (settling bench, ``make budget``, ff_hot)
+   * - threshold
+     - 90 counts
+     - every channel frame outside 8 to 30 nA counts at least 43 clocks away from it
+       (channel bench, every corner)
+   * - count latency
+     - floor(te x fclk) + 2
+     - te is the edge's time after the clock edge at which rst_pd falls
+   * - strobe before any edge
+     - count 2^19 - 1, direct low
+     - logic bench
+
+Transfer and fit
+----------------
+
+The PWM reading is I = (1/T - b_pwm) / a_pwm, with T = (count - 2 + 0.5) / fclk, and
+the direct reading is I = a_dir x Icol + b_dir. The four constants are one gain and
+offset fit at tt, made by ``make fit`` (scripts/fit.tcl) from the pwm and direct
+benches, and held at every corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - constant
+     - value
+   * - a_pwm
+     - 1.3442e13 per s per A (74.4 fC over the swing)
+   * - b_pwm
+     - 2.009 per s
+   * - a_dir
+     - 1.00002
+   * - b_dir
+     - 0.214 nA
+
+Performance
+-----------
+
+Every row of the specification is shown below at each corner, with the worst figure
+over the inputs and column levels that the row's bench runs. The analog rows come
+from the whole channel with the core (amp, fvf, mirror) extracted from its layout
+and pd_reset and mode_switch as schematics with estimated wire loads; the rows
+function_typical, function, mode_flag and dark_frame include the logic in d_cosim.
+model_agreement compares the model with the same transistors. logic_bench and
+logic_reset run on the RTL with the model, and the flow rows on the routed logic.
+
+.. include:: rows.inc
+
+The own rows direct_mismatch, pwm_mismatch and mirror_mismatch are run with 30
+fixed-seed mismatch samples at tt, where the fit was made. pwm_dim is a stretch row
+at 5 pA and 70 C and gates nothing.
+
+Mismatch
+~~~~~~~~
+
+The mirror's gain error at 1 uA is 1.04 % sigma over 30 samples (2 % allowed). The
+direct reading at 8, 20 and 30 nA keeps every sample within 0.814 of its bound, and
+the PWM reading at 20 pA, 1 nA and 30 nA within 3.85 % (5 % allowed). The random
+part of the comparator's offset is 11.9 mV sigma at ff_hot (error budget, threshold
+offset).
+
+Loop margins
+~~~~~~~~~~~~
+
+The mirror loop keeps at least 67.6 degrees of phase margin at 30 nA and 10 uA with
+the column at 0.5 and 2.5 V (55 allowed), and the FVF loop at least 67.0 degrees at
+8 nA and 10 uA (45 allowed), both at ff_hot.
+
+Power
+~~~~~
+
+The analog supply takes 13.3 uW in the dark at tt (30 uW allowed), photocurrent
+excluded.
+
+Noise
+~~~~~
+
+The sample freezes the noise of the hold node for a frame. ngspice has no periodic
+noise analysis, so the figure is an estimate from .noise of the az configuration
+(sample_noise bench, ``make budget``, extracted core): 0.120 nA rms at tt, 0.117 nA
+at ss_cold and 0.121 nA at ff_hot, referred to the column current.
+
+Layout
+------
+
+The core is drawn by one Magic Tcl script a block (layout/), with the kit's device
+generators, and extracted with its wiring capacitance. M2 and M3 are crossed in
+common centroid with dummies at both ends.
+
+.. image:: core_layout.png
+
+.. list-table::
+   :header-rows: 1
+
+   * - block
+     - DRC errors
+     - LVS
+     - area
+   * - amp
+     - 0
+     - match
+     - 2002.9 um2
+   * - fvf
+     - 0
+     - match
+     - 3116.6 um2
+   * - mirror
+     - 0
+     - match
+     - 3154.6 um2
+
+The areas and checks are from ``signoff run signoff/core.toml``. pd_reset and
+mode_switch are not drawn.
+
+Real-number model
+-----------------
+
+model/channel_model.sv models the channel with real values for chip simulations.
+After rst falls, pd starts from vrst - vinj and falls at (Iph + ileak) / cint. The
+edge rises td after pd crosses vref + offset, and the mode latch holds it until rst.
+In direct mode the column current settles from the sample's residue to
+gain x Iph + residue with the time constant tau_col. While az is high the column
+switch is open and col carries nothing. The ramp is solved for its crossing at
+every change of iph or rst, so pd costs no events between changes, and the column
+is stepped at 50 ns only while it settles.
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - type
+     - description
+   * - iph
+     - real, A
+     - photocurrent out of pd
+   * - rst
+     - logic
+     - the logic's rst_pd
+   * - az
+     - logic
+     - the logic's az
+   * - edge
+     - logic
+     - comparator edge (mode latch)
+   * - icol
+     - real, A
+     - column current
+   * - vpd
+     - real, V
+     - pd, updated at events only
+
+The parameters are read at time 0 from the file that ``+model_params=FILE`` names,
+one line of name, value and unit each. model/params/tt.txt, ss_cold.txt and
+ff_hot.txt are written by ``make model-params`` from the model bench's block runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - parameter
+     - unit
+     - tt
+     - ss_cold
+     - ff_hot
+   * - cint
+     - F
+     - 60.9 f
+     - 60.6 f
+     - 60.9 f
+   * - vinj
+     - V
+     - -0.0147
+     - -0.0144
+     - -0.0171
+   * - offset
+     - V
+     - -1.43 m
+     - -2.13 m
+     - -1.17 m
+   * - td
+     - s
+     - 40.6 n
+     - 40.5 n
+     - 42.0 n
+   * - ileak
+     - A
+     - 5.9 f
+     - 6.0 f
+     - -38.1 f
+   * - gain
+     - A/A
+     - 1.000
+     - 1.000
+     - 1.000
+   * - residue
+     - A
+     - -0.313 n
+     - -0.294 n
+     - -0.360 n
+   * - tau_col
+     - s
+     - 89.7 n
+     - 102.8 n
+     - 75.4 n
+
+vrst and vref are the bench levels, 2.7 and 1.5 V. The model bench (``model``,
+scripts/model.tcl) takes cint, vinj, offset, td and ileak from the comparator-path
+bench (benches/model_front.sp: pd_reset, amp, mode_switch, fvf and mirror wired in
+the bench, 30 nA and 1 nA ramps and pd held at 2.1 V), and gain, residue and tau_col
+from the direct-path bench (benches/model_direct.sp: the core blocks alone, 100 nA
+then 3 uA after an az phase). Neither bench reads spice/channel.spice. The bench
+then runs the model in Icarus and the whole channel's transistors at 20 pA, 200 pA,
+2 nA, 12 nA and 25 nA in PWM mode and at 12 nA, 25 nA, 50 nA, 500 nA and 10 uA in
+direct mode, none of which a parameter run used, and compares the two readings
+against the larger of 2 % of reading and 0.4 nA.
+
+.. list-table:: Model agreement (``signoff sim signoff/channel.toml model --corner tt,ss_cold,ff_hot``)
+   :header-rows: 1
+
+   * - corner
+     - error over the bound
+     - worst point
+   * - tt
+     - 0.283
+     - direct, 12 nA
+   * - ss_cold
+     - 0.590
+     - direct, 12 nA
+   * - ff_hot
+     - 0.129
+     - direct, 12 nA
+
+The PWM points agree within 0.04 of the bound at every corner. The worst direct
+point is the 12 nA handover, where the channel's column carries about 0.24 nA more
+than the direct-path bench's residue predicts.
+
+In a chip simulation the model stands in for the channel and channel_logic drives
+it, with the logic's rst_pd on the model's rst and az on az. The logic bench
+(tests/logic_bench.sv) is an example of that connection.
+
+Logic
+-----
+
+The logic counts clocks from the fall of rst_pd with a saturating 19-bit counter and
+stops at the first rising edge of the synchronised edge after rst_pd has fallen, so
+a level left high from the previous frame never stops a count. The direct flag is
+set when the count is below the threshold pin. A strobe before any edge presents
+2^19 - 1 with direct low. az follows rst by one clock, and rst_pd is rst stretched by
+K = 4 clocks; both are defined from the first clock with rst high.
+
+The self-checking bench around the model (``logic`` bench, scripts/logic_bench.tcl)
+runs dim, handover and bright frames with each corner's parameters, a strobe before
+any edge, saturated frames of 2^19 counts, a 10 uA frame followed by a dim one at the
+minimum rst width, az and rst_pd at power-up and the threshold pin moved. It runs
+219 checks over the three parameter sets with no failure, and its reset test finds
+no output unknown after reset (``tclsh scripts/logic_bench.tcl``).
+
+The logic goes through the stock OpenROAD flow on the kit's platform (flow/,
+``make flow``), timed at the slow and fast corners with a 5 % derate at 20 MHz.
+
+.. list-table:: Flow (``signoff sim signoff/channel.toml flow``)
+   :header-rows: 1
+
+   * - figure
+     - value
+   * - worst setup slack
+     - 38.1 ns
+   * - worst hold slack
+     - 0.112 ns
+   * - routing and antenna violations
+     - 0
+   * - cells after synthesis
+     - 285

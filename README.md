@@ -68,17 +68,21 @@ same run ended SIGNOFF PASS.
 | PWM reading at 20 pA, 1 nA, 30 nA under mismatch, every sample | pwm_mismatch (own) | at most 5 % | 3.85 % | tt | extracted core |
 | lowest pd after the edge, 8 nA to 10 uA | pd_undershoot (own) | at least -0.2 V | 0.101 V | ss_cold, 0.5 V | extracted core |
 | direct reading at 8 nA at the end of a 2^19-count frame | hold (own) | at most 1 | 0.508 | ff_hot | extracted core |
-| model against transistors | model_agreement | at most 1 | not built | | |
-| failed checks of the logic bench around the model | logic_bench | 0 | not in that run | | RTL with the model |
-| logic outputs unknown after reset | logic_reset | 0 | not in that run | | RTL with the model |
-| flow slack and violations | flow_* | | not built | | |
+| model against transistors, both modes, over the larger of 2 % of reading and 0.4 nA | model_agreement | at most 1 | 0.590 | ss_cold, direct 12 nA | model and extracted core |
+| failed checks of the logic bench around the model | logic_bench | 0 | 0 of 219 | all three parameter sets | RTL with the model |
+| logic outputs unknown after reset | logic_reset | 0 | 0 | | RTL in Icarus |
+| worst setup slack, slow and fast corners, 5 % derate, 20 MHz | flow_setup | at least 0 ns | 38.1 ns | | routed logic |
+| worst hold slack, slow and fast corners, 5 % derate | flow_hold | at least 0 ns | 0.112 ns | | routed logic |
+| routing and antenna violations | flow_violations | 0 | 0 | | routed logic |
 
 The comparator delay on the 30 nA ramp is 35.4 ns at tt, 34.3 ns at ss_cold and
 36.9 ns at ff_hot (pwm bench, same run). The vrst excursion at the reset after the
 channel bench's 10 uA frame is 22 mV at tt, 25 mV at ss_cold and 41 mV at ff_hot.
-Both planted faults of this configuration and of signoff/core.toml are caught in the
-same run: the Miller switch driven with the wrong polarity fails mirror_loop_pm, and
-the dropped substrate tie fails `make rules`.
+The four planted faults are caught in the same run: the Miller switch driven with the
+wrong polarity fails mirror_loop_pm, x and z swapped on the mode switches in
+spice/channel.spice fail model_agreement, the counter that wraps instead of
+saturating fails logic_bench, and the dropped substrate tie (signoff/core.toml) fails
+`make rules`.
 
 The rows and items that stand open, with their reasons and best figures, are in
 signoff/pending, which CI prints. The crossing corners are recorded in
@@ -238,9 +242,9 @@ The readings use one gain and offset fit made at typical (fit/constants.tcl):
 
 ## Use
 
-The tools needed are ngspice 45, xschem, Icarus Verilog, Yosys, Tcl 8.6 with
-tcllib, the IHP SG13G2 PDK under $PDK_ROOT, and `signoff`, the project's sign-off
-command. The last line `signoff run` prints is its verdict, and only SIGNOFF PASS
+The tools needed are ngspice 45, xschem, Magic, KLayout, Icarus Verilog, Yosys,
+OpenROAD with OpenROAD-flow-scripts in $FLOW_HOME, Tcl 8.6 with tcllib, the IHP
+SG13G2 PDK under $PDK_ROOT, and `signoff`, the project's sign-off command. The last line `signoff run` prints is its verdict, and only SIGNOFF PASS
 is signed off; SIGNOFF OPEN means that everything failing is on the pending list.
 
 ```
@@ -290,6 +294,7 @@ after the fvf and loop benches' starting guess moved into their shared fixture
 
 ## Documents
 
+- doc/datasheet.rst: the datasheet, with every row at every corner, the model and the logic
 - doc/error_budget.rst: the error budget of each reading with the simulated figures
 - doc/design_review.rst: the review findings and the run that covers each
 - doc/failures.rst: design failures met, with cause and fix
