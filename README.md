@@ -283,8 +283,15 @@ bench on. One ngspice thread a run.
 | loop | 4 (30 nA and 10 uA, column at both ends) | 14.5 s |
 | fvf | 2 (8 nA and 10 uA) | 9.3 s |
 | dark | 1 | 16.7 s |
+| model | 1 command (two block decks, two channel decks, the model in Icarus) | 289.1 s |
+| logic | 1 command, three parameter sets in Icarus, no corners | 11.7 s |
+| flow | 1 command, the stock flow on two threads, no corners | 80.4 s |
 
-The longest single run is the pwm deck, 238.1 s (4.0 minutes) against the 5 minute
+The model, logic and flow lines were timed apart from the others: the model with
+`/usr/bin/time` around `signoff sim signoff/channel.toml model --corner tt` while
+other runs shared the machine, the logic as `tclsh scripts/logic_bench.tcl`, and the
+flow as `signoff sim signoff/channel.toml flow` (user and system time of the flow's
+processes). The longest single run is the pwm deck, 238.1 s (4.0 minutes) against the 5 minute
 budget; the channel's longest deck took 179.9 s (3.0 minutes). In the clean-clone
 `.ci/run` of this revision, with eight runs side by side, the longest deck was the
 channel's first at ss_cold, 293.9 s. That whole `.ci/run` took 26.7 minutes of wall
