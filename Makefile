@@ -20,6 +20,7 @@ build/xschem/%.spice: xschem/%.sch
 include mk/logic.mk
 include mk/budget.mk
 include mk/layout.mk
+include mk/sweep.mk
 
 channel: all
 	signoff sim signoff/channel.toml channel --corner tt

@@ -1,5 +1,5 @@
 direct-mode reading of the whole channel, 8 nA to 10 uA
-.param iph=1u vcol=1.5 lowend=0
+.param iph=1u vcol=1.5 lowend=0 sweep=0
 .include $ROOT/spice/channel.spice
 .include $ROOT/benches/fixture.spice
 .include $ROOT/benches/timing.spice
@@ -11,6 +11,7 @@ iph pd 0 {iph}
 .options method=gear reltol=1e-4 abstol=1e-14 chgtol=1e-17
 .csparam vcol_now={vcol}
 .csparam lowend_run={lowend}
+.csparam sweep_run={sweep}
 .csparam release={trelease}
 .csparam edge_to_strobe={tes}
 .csparam window={twin}
@@ -22,6 +23,17 @@ if lowend_run gt 0.5
   compose currents values 8n 20n 30n
 else
   compose currents values 8n 20n 100n 1u 10u
+end
+* the datasheet's transfer, each input announced up front so that a point lost
+* to a failed run is seen
+if sweep_run gt 0.5
+  compose currents values 8n 20n 50n 100n 200n 500n 1u 2u 5u 10u
+  let index = 0
+  while index lt length(currents)
+    let iph_value = currents[index]
+    echo planned direct $&iph_value $&vcol_now
+    let index = index + 1
+  end
 end
 let pd_min = 10
 let index = 0

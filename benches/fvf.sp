@@ -1,5 +1,5 @@
 flipped-voltage follower loop gain at y, direct mode
-.param iph=8n vcol=1.5
+.param iph=8n vcol=1.5 sweep=0
 .include $ROOT/benches/fixture_core.spice
 
 * middlebrook's double injection at y, voltage then current, on one copy.
@@ -16,6 +16,7 @@ iinject 0 y_fvf dc 0 ac 0
 * shunt on every node; 300 gohm draws about 10 pa, far below the 108 na the loops carry
 .options rshunt=3e11
 .csparam vmid={vdd/2}
+.csparam sweep_run={sweep}
 .control
 set num_threads=1
 op
@@ -41,5 +42,11 @@ meas ac phase_ugf find phase_deg at=ugf_hz
 * wrapped back before the margin is taken
 let pm_deg = 180 + phase_ugf - 360 * ceil(phase_ugf / 360)
 print pm_deg ugf_hz
+* the whole curve, for the datasheet's plots
+if sweep_run gt 0.5
+  set wr_singlescale
+  set wr_vecnames
+  wrdata loop_gain.dat gain_db phase_deg
+end
 .endc
 .end

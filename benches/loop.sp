@@ -1,5 +1,5 @@
 mirror loop gain at the amplifier's output, direct mode
-.param iph=30n vcol=1.5
+.param iph=30n vcol=1.5 sweep=0
 .include $ROOT/benches/fixture_core.spice
 
 * middlebrook's double injection between the amplifier's output and what it drives
@@ -17,6 +17,7 @@ iinject 0 out dc 0 ac 0
 * shunt on every node; 300 gohm draws about 10 pa, far below the 108 na the loops carry
 .options rshunt=3e11
 .csparam vmid={vdd/2}
+.csparam sweep_run={sweep}
 .control
 set num_threads=1
 op
@@ -42,5 +43,11 @@ meas ac phase_ugf find phase_deg at=ugf_hz
 * wrapped back before the margin is taken
 let pm_deg = 180 + phase_ugf - 360 * ceil(phase_ugf / 360)
 print pm_deg ugf_hz
+* the whole curve, for the datasheet's plots
+if sweep_run gt 0.5
+  set wr_singlescale
+  set wr_vecnames
+  wrdata loop_gain.dat gain_db phase_deg
+end
 .endc
 .end

@@ -1,5 +1,5 @@
 pwm reading of the whole channel without the clock, 20 pA to 30 nA
-.param iph=1n vcol=1.5 mismatch=0
+.param iph=1n vcol=1.5 mismatch=0 sweep=0
 .include $ROOT/spice/channel.spice
 .include $ROOT/benches/fixture.spice
 .include $ROOT/benches/timing.spice
@@ -10,6 +10,7 @@ iph pd 0 {iph}
 
 .options method=gear reltol=1e-4 abstol=1e-14 chgtol=1e-17
 .csparam mismatch_run={mismatch}
+.csparam sweep_run={sweep}
 .csparam release={trelease}
 .csparam vmid={vdd/2}
 .csparam vmid_dig={vdig/2}
@@ -20,6 +21,17 @@ if mismatch_run gt 0.5
   compose currents values 20p 1n 30n
 else
   compose currents values 20p 50p 100p 300p 1n 3n 8n 15n 30n
+end
+* the datasheet's transfer, from the dim end's 5 pA, each input announced up front
+* so that a point lost to a failed run is seen
+if sweep_run gt 0.5
+  compose currents values 5p 10p 20p 50p 100p 200p 500p 1n 2n 5n 10n 20n 30n
+  let index = 0
+  while index lt length(currents)
+    let iph_value = currents[index]
+    echo planned pwm $&iph_value
+    let index = index + 1
+  end
 end
 let index = 0
 while index lt length(currents)
