@@ -14,3 +14,10 @@ sweep: netlists layout
 
 sweep-tables:
 	tclsh scripts/sweep_tables.tcl $(SWEEP_OUT)
+
+.PHONY: plots
+
+# datasheet plots from the sweep's tables; magick renders the SVG that the script writes
+plots:
+	@command -v magick >/dev/null || { echo "plots: magick (ImageMagick) is not installed"; exit 1; }
+	tclsh scripts/sweep_plots.tcl $(SWEEP_OUT) doc

@@ -7,13 +7,7 @@ if {$out eq ""} {
     exit 1
 }
 
-# bench, name of its signoff folder, and the --at sweeps of its runs
-set invocations {
-    loop   loop   {iph=30n,10u vcol=0.5,2.5}
-    fvf    fvf    {iph=8n,10u}
-    direct direct {vcol=0.5,2.5}
-    pwm    pwm    {}
-}
+source [file join [file dirname [info script]] sweep_plan.tcl]
 
 file mkdir $out
 file delete -force {*}[glob -nocomplain -directory $out runs logs run.txt]
@@ -30,9 +24,9 @@ puts $record "start [clock format [clock seconds] -gmt 1 -format {%Y-%m-%d %H:%M
 
 set failed 0
 set begin [clock seconds]
-foreach {bench folder sweeps} $invocations {
+foreach {bench sweeps} $sweep_plan {
     set command [list signoff sim $config $bench --corner $corners -j $jobs --samples 0 \
-        --out [file join $out runs $folder]]
+        --out [file join $out runs $bench]]
     foreach sweep $sweeps {
         lappend command --at $sweep
     }
