@@ -253,6 +253,9 @@ the budget benches at tt, ss_cold and ff_hot with their mismatch samples and pri
 every figure of the error budget with its corner and run, `make layout` and
 `make rules` draw the core and run the project's own rule scripts on it, and
 `make crossings` runs the crossing corners once, outside CI (doc/crossings.rst).
+`make sweep` runs the transfer of both modes and the loop curves at tt, ss_cold and
+ff_hot, also outside CI, and `make plots` draws the datasheet's plots from its
+tables (doc/sweep.rst).
 The tools also include Magic and KLayout for the layout.
 
 ## Bench CPU time at typical
@@ -291,3 +294,4 @@ after the fvf and loop benches' starting guess moved into their shared fixture
 - doc/design_review.rst: the review findings and the run that covers each
 - doc/failures.rst: design failures met, with cause and fix
 - doc/crossings.rst: the crossing corners and the direct path's saturation margins
+- doc/sweep.rst: the transfer, reading error and loop curves over the whole range, with their plots
