@@ -21,6 +21,7 @@ include mk/logic.mk
 include mk/budget.mk
 include mk/layout.mk
 include mk/model.mk
+include mk/sweep.mk
 
 channel: all
 	signoff sim signoff/channel.toml channel --corner tt

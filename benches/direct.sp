@@ -1,5 +1,5 @@
 direct-mode reading of the whole channel, 8 nA to 10 uA
-.param iph=1u vcol=1.5 lowend=0 points=0
+.param iph=1u vcol=1.5 lowend=0 points=0 sweep=0
 .include $ROOT/spice/channel.spice
 .include $ROOT/benches/fixture.spice
 .include $ROOT/benches/timing.spice
@@ -12,6 +12,7 @@ iph pd 0 {iph}
 .csparam vcol_now={vcol}
 .csparam lowend_run={lowend}
 .csparam points_run={points}
+.csparam sweep_run={sweep}
 .csparam release={trelease}
 .csparam edge_to_strobe={tes}
 .csparam window={twin}
@@ -27,6 +28,17 @@ else
 end
 if points_run gt 0.5
   compose currents values 12n 25n 50n 500n 10u
+end
+* the datasheet's transfer, each input announced up front so that a point lost
+* to a failed run is seen
+if sweep_run gt 0.5
+  compose currents values 8n 20n 50n 100n 200n 500n 1u 2u 5u 10u
+  let index = 0
+  while index lt length(currents)
+    let iph_value = currents[index]
+    echo planned direct $&iph_value $&vcol_now
+    let index = index + 1
+  end
 end
 let pd_min = 10
 let index = 0

@@ -101,10 +101,8 @@ close $out
 
 # the whole channel's transistors
 set measured [concat \
-    [records [simulate pwm pwm.sp {{^\.param iph=1n vcol=1\.5 mismatch=0 points=0$}
-        {.param iph=1n vcol=1.5 mismatch=0 points=1}}] pwm] \
-    [records [simulate direct_channel direct.sp {{^\.param iph=1u vcol=1\.5 lowend=0 points=0$}
-        {.param iph=1u vcol=1.5 lowend=0 points=1}}] direct]]
+    [records [simulate pwm pwm.sp {{^(\.param iph=.*) points=0} {\1 points=1}}] pwm] \
+    [records [simulate direct_channel direct.sp {{^(\.param iph=.*) points=0} {\1 points=1}}] direct]]
 
 # the model at the same inputs
 set inputs [file join $work inputs.txt]
