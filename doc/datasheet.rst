@@ -263,6 +263,16 @@ benches, and held at every corner.
    * - b_dir
      - 0.214 nA
 
+.. image:: sweep_transfer.png
+
+.. image:: sweep_error.png
+
+The plots are drawn by ``make plots`` from the tables of the ``make sweep`` run at
+revision 2dc069873711 (doc/sweep.rst), on the extracted core at tt, ss_cold and
+ff_hot. The worst PWM error over 20 pA to 30 nA is 1.48 % at ff_hot, and the worst
+direct error is 0.432 of its bound (ff_hot, 20 nA, column at 2.5 V). Below the
+specified range the PWM reading is 2.1 to 3.9 % low at 5 pA.
+
 Performance
 -----------
 
@@ -295,6 +305,13 @@ Loop margins
 The mirror loop keeps at least 67.6 degrees of phase margin at 30 nA and 10 uA with
 the column at 0.5 and 2.5 V (55 allowed), and the FVF loop at least 67.0 degrees at
 8 nA and 10 uA (45 allowed), both at ff_hot.
+
+.. image:: sweep_loop_mirror.png
+
+.. image:: sweep_loop_fvf.png
+
+The loop curves are from the same ``make sweep`` run. The mirror loop crosses unity
+gain near 1.8 to 1.9 MHz, with 14.1 to 17.9 dB of gain margin at tt and ff_hot.
 
 Power
 ~~~~~

@@ -1,6 +1,6 @@
 # Worst figure of every row at each corner, as an rst table for the datasheet,
 # from the values.csv that signoff run writes.
-# usage: tclsh scripts/datasheet_rows.tcl VALUES.CSV RUN LIMITS.TOML ... > doc/rows.inc
+# usage: make datasheet-rows RUN=...
 package require csv
 
 if {[llength $argv] < 3} {
