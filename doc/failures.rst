@@ -283,3 +283,13 @@ The mirror and the column line now stand in the bench as the channel has them, s
 that the amplifier regulates in az and leaves the comparator's first stage where the
 channel leaves it. The worst PWM point then agrees within 0.04 of the bound at the
 three corners.
+
+Wiring slip without an edge at ff_hot
+-------------------------------------
+The planted wiring slip swaps x and z on the mode switches in spice/channel.spice.
+At tt and ss_cold the column current of the slipped channel comes out negative and
+model_agreement reads 243 and 259 of its bound. At ff_hot the slipped channel's
+comparator never fires on the 20 pA ramp, so the pwm run stops the model bench with
+an error and signoff counts the row as giving no value, which does not count as a
+caught fault (clean-clone ``.ci/run`` of 9f3fe81). The fault stays open in
+signoff/pending until a slip is chosen that leaves the edge in place at every corner.

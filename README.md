@@ -45,9 +45,11 @@ loads on the routing between the leaves. ngspice 45 runs the kit's models as
 installed. Limits are the specification's.
 
 All figures below are from the `signoff run signoff/channel.toml` that `.ci/run`
-(through `make test`) ran from a clean clone of this revision, verdict SIGNOFF OPEN:
-every failing item is on the pending list. `signoff run signoff/core.toml` in the
-same run ended SIGNOFF PASS.
+(through `make test`) ran from a clean clone of revision 9f3fe81. Its spec check
+passed all 22 rows. Its faults check failed on the wiring slip, which gave no value
+at ff_hot (see below), so that run ended SIGNOFF FAIL before signoff/core.toml was
+run. The item now stands in signoff/pending. The revision after it changes no
+circuit, bench or script that a row runs.
 
 | figure | row | limit | worst | corner | source |
 | --- | --- | --- | --- | --- | --- |
@@ -78,11 +80,14 @@ same run ended SIGNOFF PASS.
 The comparator delay on the 30 nA ramp is 35.4 ns at tt, 34.3 ns at ss_cold and
 36.9 ns at ff_hot (pwm bench, same run). The vrst excursion at the reset after the
 channel bench's 10 uA frame is 22 mV at tt, 25 mV at ss_cold and 41 mV at ff_hot.
-The four planted faults are caught in the same run: the Miller switch driven with the
-wrong polarity fails mirror_loop_pm, x and z swapped on the mode switches in
-spice/channel.spice fail model_agreement, the counter that wraps instead of
-saturating fails logic_bench, and the dropped substrate tie (signoff/core.toml) fails
-`make rules`.
+In the same run the Miller switch driven with the wrong polarity failed
+mirror_loop_pm, and the counter that wraps instead of saturating failed logic_bench.
+x and z swapped on the mode switches in spice/channel.spice drove model_agreement to
+243 of its bound at tt and 259 at ss_cold, but at ff_hot the slipped channel's
+comparator never fired on the 20 pA ramp, so the model bench stopped with no value
+and signoff counted the row as an error rather than a failure. That fault is open in
+signoff/pending. The dropped substrate tie of signoff/core.toml fails `make rules`
+(last shown in the clean-clone run of 8fbd68f).
 
 The rows and items that stand open, with their reasons and best figures, are in
 signoff/pending, which CI prints. The crossing corners are recorded in
@@ -295,12 +300,13 @@ The model, logic and flow lines were timed apart from the others: the model with
 other runs shared the machine, the logic as `tclsh scripts/logic_bench.tcl`, and the
 flow as `signoff sim signoff/channel.toml flow` (user and system time of the flow's
 processes). The longest single run is the pwm deck, 238.1 s (4.0 minutes) against the 5 minute
-budget; the channel's longest deck took 179.9 s (3.0 minutes). In the clean-clone
-`.ci/run` of this revision, with eight runs side by side, the longest deck was the
-channel's first at ss_cold, 293.9 s. That whole `.ci/run` took 26.7 minutes of wall
-time on 8 cores, against the 30 minutes aimed at. A later clean-clone `.ci/run`,
-after the fvf and loop benches' starting guess moved into their shared fixture
-(the same row figures), took 29.0 minutes.
+budget; the channel's longest deck took 179.9 s (3.0 minutes). The ten benches above
+the model line were timed on revision 8fbd68f, before the model, logic and flow
+benches existed. In the clean-clone `.ci/run` of 9f3fe81, which runs those three as
+well, the spec check of signoff/channel.toml took 1893 s and its faults check 523 s
+(the wiring slip reruns the model bench at every corner). That `.ci/run` stopped
+after the faults check, 2455 s (40.9 minutes) after it started on 8 cores, over the
+30 minutes aimed at.
 
 ## Documents
 
