@@ -94,34 +94,17 @@ module logic_bench;
   end
 
   // parameters
-  // The model's file is read again here, so that the expected counts come
-  // from the same charge, trip point and delay as the model's own ramp.
-  task automatic load_parameters(input string path);
-    int file, fields, found;
-    string line, name, unit;
-    real value;
-
-    file = $fopen(path, "r");
-    if (file == 0)
-      $fatal(1, "logic_bench: cannot open %s", path);
-    found = 0;
-    while ($fgets(line, file) > 0) begin
-      if (line.len() < 2 || line[0] == "#")
-        continue;
-      fields = $sscanf(line, "%s %f %s", name, value, unit);
-      if (fields != 3)
-        $fatal(1, "logic_bench: unreadable line in %s: %s", path, line);
-      if (name == "cint") begin cint = value; found |= 1; end
-      else if (name == "vrst") begin vrst = value; found |= 2; end
-      else if (name == "vinj") begin vinj = value; found |= 4; end
-      else if (name == "vref") begin vref = value; found |= 8; end
-      else if (name == "offset") begin offset = value; found |= 16; end
-      else if (name == "td") begin td = value; found |= 32; end
-      else if (name == "ileak") begin ileak = value; found |= 64; end
-    end
-    $fclose(file);
-    if (found != 127)
-      $fatal(1, "logic_bench: %s lacks parameters (found mask %b)", path, found[6:0]);
+  // The expected counts are taken from the model's own parameters, once it has
+  // read its file, so that they share its charge, trip point and delay.
+  task automatic load_parameters();
+    wait (model.loaded === 1'b1);
+    cint = model.cint;
+    vrst = model.vrst;
+    vinj = model.vinj;
+    vref = model.vref;
+    offset = model.offset;
+    td = model.td;
+    ileak = model.ileak;
   endtask
 
   task automatic load_fit();
@@ -276,13 +259,10 @@ module logic_bench;
   endtask
 
   initial begin
-    string path;
     real near, beyond;
 
-    if (!$value$plusargs("model_params=%s", path))
-      $fatal(1, "logic_bench: no +model_params=FILE");
     void'($value$plusargs("corner=%s", corner));
-    load_parameters(path);
+    load_parameters();
     load_fit();
 
     // power-up
