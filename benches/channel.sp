@@ -154,15 +154,13 @@ while frame_index lt frame_count
     echo error: rst_pd did not fall before the strobe of frame $&frame_index
     quit 1
   end
-  if current gt 0
+  * a frame with no edge before its strobe is read as the logic presents it, so
+  * only a direct frame has an edge to time
+  if direct_bit
     let t_edge = -1
-    meas tran t_edge when v(edge)=$&vmid_dig rise=1 from=$&t_release
-    if t_edge lt 0 or t_edge gt t_strobe
-      echo error: no comparator edge between the release and the strobe of frame $&frame_index
-      quit 1
-    end
-    if direct_bit and t_strobe - t_edge lt edge_to_strobe
-      echo error: frame $&frame_index is strobed less than tes after its edge
+    meas tran t_edge when v(edge)=$&vmid_dig rise=1 from=$&t_release to=$&t_strobe
+    if t_edge lt 0 or t_strobe - t_edge lt edge_to_strobe
+      echo error: frame $&frame_index is flagged direct but not strobed tes after an edge
       quit 1
     end
   end

@@ -9,13 +9,13 @@ vdig vdig 0 {vdig}
 iph pd 0 {iph}
 
 * step control for cpu time: the pulses of these otherwise unused sources are breakpoints.
-* The first keeps the step at 5 ns, as in the direct bench, through the az phase, the ramp
+* The first keeps the step at 50 ns, as in the direct bench, through the az phase, the ramp
 * and the column's settling (tshort). Past tshort only the hold capacitor drifts, so the
 * transient runs with a 5 us maximum step, and the second source puts a point every
 * 100 ns into the column reading before the strobe.
 .param tstrobe={trelease+2**19*tclk}
 .param tshort={trelease+1.6*72f/iph+tes}
-vsteps steps 0 pulse(0 1 1n 5n 5n 5n 20n {ceil(tshort/20n)})
+vsteps steps 0 pulse(0 1 1n 50n 50n 50n 200n {ceil(tshort/200n)})
 rsteps steps 0 1meg
 vsteps_read steps_read 0 pulse(0 1 {tstrobe-twin-1u} 100n 100n 100n 400n {ceil((twin+2u)/400n)})
 rsteps_read steps_read 0 1meg
@@ -33,11 +33,16 @@ let tstop = strobe + 1u
 tran 5n $&tstop 0 5u
 let t_start = -1
 meas tran t_start when v(rst)=$&vmid_dig fall=1
+if t_start lt 0
+  echo error: rst never fell
+  quit 1
+end
+* a frame with no edge is a dark frame, as the logic presents it
 let t_edge = -1
 meas tran t_edge when v(edge)=$&vmid_dig rise=1 from=$&t_start
-if t_start lt 0 or t_edge lt 0
-  echo error: no comparator edge after the release
-  quit 1
+if t_edge lt 0
+  echo record direct $&iph_now $&vcol_now dark
+  quit 0
 end
 
 * column settled after the edge, then at the strobe that ends the frame

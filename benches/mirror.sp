@@ -16,7 +16,7 @@ iph pd 0 {iph}
 .control
 set num_threads=1
 let tstop = release + 0.4u + edge_to_strobe
-tran 5n $&tstop 0 5n
+tran 50n $&tstop 0 50n
 let t_start = -1
 meas tran t_start when v(rst)=$&vmid_dig fall=1
 let t_edge = -1

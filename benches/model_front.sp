@@ -85,12 +85,16 @@ tran 20n $&tstop 0 20n
 meas tran held_current avg i(vhold_src) from=$&leak_from to=$&tstop
 let ileak = -held_current
 
+* The ramps stop at the edge. As in the pwm bench their maximum step is coarse, and
+* the edge's own transition sets the step near the crossing.
+
 * the 30 nA ramp: capacitance, start level and the comparator's delay
 alterparam rhold = 1e15
 alterparam iph = 30n
 reset
 let tstop = release + 3.5u
-tran 1n $&tstop 0 1n
+stop when time > $&release when v(edge) > $&vmid
+tran 50n $&tstop 0 50n
 meas tran rel when v(rst)=$&vmid fall=1
 let t_rel_fast = rel
 meas tran high when v(pd)=2.4 fall=1 from=$&t_rel_fast
@@ -104,7 +108,8 @@ let t_edge_fast = fired
 alterparam iph = 1n
 reset
 let tstop = release + 90u
-tran 20n $&tstop 0 20n
+stop when time > $&release when v(edge) > $&vmid
+tran 100n $&tstop 0 100n
 meas tran rel when v(rst)=$&vmid fall=1
 let t_rel_slow = rel
 meas tran fired when v(edge)=$&vmid rise=1 from=$&t_rel_slow

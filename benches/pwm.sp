@@ -43,11 +43,17 @@ while index lt length(currents)
   let iph_value = currents[index]
   alterparam iph = $&iph_value
   reset
+
+  * The run stops at the edge. Its maximum step follows the ramp, but no finer than
+  * 50 ns, so the az phase before the release is not run at a bright ramp's step;
+  * the edge's own transition sets the step near the crossing.
   let tstop = release + 0.2u + 1.6 * 72f / iph_value
-  let tmax = (1.2u + 1.6 * 72f / iph_value) / 4000
-  if tmax gt 200n
-    let tmax = 200n
+  let tmax = 1.6 * 72f / iph_value / 1000
+  if tmax lt 50n
+    let tmax = 50n
   end
+  delete all
+  stop when time > $&release when v(edge) > $&vmid_dig
   tran $&tmax $&tstop 0 $&tmax
 
   let t_start = -1
@@ -56,28 +62,33 @@ while index lt length(currents)
     echo error: rst never fell at $&iph_value A
     quit 1
   end
+  * no edge by 1.6 times the nominal ramp is a dark frame, as the logic presents it
   let t_edge = -1
   meas tran t_edge when v(edge)=$&vmid_dig rise=1 from=$&t_start
   if t_edge lt 0
-    echo error: no comparator edge after the release at $&iph_value A
-    quit 1
+    echo record pwm $&iph_value $&t_start dark
+  else
+    echo record pwm $&iph_value $&t_start $&t_edge
   end
-  echo record pwm $&iph_value $&t_start $&t_edge
   let index = index + 1
 end
 
-* comparator delay on the 30 nA ramp, from pd at vref to out at mid supply; under
+* comparator delay on the last ramp, from pd at vref to out at mid supply; under
 * mismatch the offset can move out's rise ahead of the crossing, so both are taken
-* from the release and the delay may then be negative
-let t_cross = -1
-meas tran t_cross when v(pd)=v(vref) fall=1 from=$&t_start
-let t_out = -1
-meas tran t_out when v(xch.out)=$&vmid rise=1 from=$&t_start
-if t_cross lt 0 or t_out lt 0
-  echo error: no comparator delay on the 30 nA ramp
-  quit 1
+* from the release and the delay may then be negative. A dark last frame has none.
+if t_edge gt 0
+  let t_cross = -1
+  meas tran t_cross when v(pd)=v(vref) fall=1 from=$&t_start
+  let t_out = -1
+  meas tran t_out when v(xch.out)=$&vmid rise=1 from=$&t_start
+  if t_cross lt 0 or t_out lt 0
+    echo error: no comparator delay on the last ramp
+    quit 1
+  end
+  let td_ns = (t_out - t_cross) * 1e9
+  print td_ns
+else
+  echo note: the last frame is dark, so no comparator delay is printed
 end
-let td_ns = (t_out - t_cross) * 1e9
-print td_ns
 .endc
 .end

@@ -57,6 +57,11 @@ while index lt length(currents)
     let tstop = release + 0.4u + edge_to_strobe
     let tmax = 5n
   end
+  * the pwm frame stops at its edge
+  delete all
+  if iph_value lt 100n
+    stop when time > $&release when v(edge) > $&vmid_dig
+  end
   tran $&tmax $&tstop 0 $&tmax
 
   * edge is measured only after rst's release, and must be low in the clock before it
@@ -77,11 +82,17 @@ while index lt length(currents)
   if edge_high gt vmid_dig
     let edge_early = edge_early + 1
   end
+  * a first frame with no edge is a dark frame, as the logic presents it
   let t_edge = -1
   meas tran t_edge when v(edge)=$&vmid_dig rise=1 from=$&t_start
   if t_edge lt 0
-    echo error: no comparator edge after the release at $&iph_value A
-    quit 1
+    if iph_value lt 100n
+      echo record pwm $&iph_value $&t_start dark
+    else
+      echo record direct $&iph_value $&vcol_now dark
+    end
+    let index = index + 1
+    continue
   end
 
   if iph_value lt 100n

@@ -12,7 +12,8 @@ module agreement_tb;
   localparam int KSTRETCH = 4;
   localparam real EDGE_TO_STROBE = 10000.0;
   localparam real WINDOW = 1000.0;
-  localparam real LONGEST = 1.0e8;
+  // an edge later than this saturates the logic's count: a dark frame
+  localparam real FRAME = (2.0 ** 19 - 3) * TCLK;
 
   real iph;
   logic rst, az, edge_out;
@@ -39,6 +40,8 @@ module agreement_tb;
     az = 1'b0;
     #(TCLK);
     while ($fscanf(file, "%s %f\n", mode, current) == 2) begin
+      if (mode != "pwm" && mode != "direct")
+        $fatal(1, "agreement_tb: unknown mode %s", mode);
       iph = current;
       rst = 1'b1;
       az = 1'b1;
@@ -50,11 +53,17 @@ module agreement_tb;
 
       fork
         wait (edge_out === 1'b1);
-        #(LONGEST);
+        #(FRAME);
       join_any
       disable fork;
-      if (edge_out !== 1'b1)
-        $fatal(1, "agreement_tb: no edge at %g A", current);
+      if (edge_out !== 1'b1) begin
+        if (mode == "pwm")
+          $display("record pwm %g %.9g dark", current, released * 1e-9);
+        else
+          $display("record direct %g %g dark", current, vcol);
+        frames += 1;
+        continue;
+      end
       period = ($realtime - released) * 1e-9;
 
       #(EDGE_TO_STROBE - WINDOW);
@@ -66,10 +75,8 @@ module agreement_tb;
 
       if (mode == "pwm")
         $display("record pwm %g %.9g %.9g", current, released * 1e-9, released * 1e-9 + period);
-      else if (mode == "direct")
-        $display("record direct %g %g %.9g", current, vcol, sum / 100.0);
       else
-        $fatal(1, "agreement_tb: unknown mode %s", mode);
+        $display("record direct %g %g %.9g", current, vcol, sum / 100.0);
       frames += 1;
     end
     if (!$feof(file))

@@ -5,8 +5,6 @@
 source [file join [file dirname [info script]] reading.tcl]
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-set latency 2
-set fclk 20e6
 
 proc fail {message} {
     puts stderr "bench_post: $message"
@@ -76,12 +74,11 @@ proc parse_frame {line where} {
 
 # reading of one channel frame: direct flag chooses the column current, else the count
 proc frame_reading {frame constants} {
-    global latency fclk
     if {[dict get $frame direct] > 0.5} {
         return [list direct [reading::direct_current [dict get $constants a_dir] \
             [dict get $constants b_dir] [dict get $frame icol]]]
     }
-    set period [reading::count_time [dict get $frame count] $latency $fclk]
+    set period [reading::count_time [dict get $frame count] $reading::latency $reading::fclk]
     return [list pwm [reading::pwm_current [dict get $constants a_pwm] \
         [dict get $constants b_pwm] $period]]
 }

@@ -22,11 +22,15 @@ proc main {arguments} {
     }
 
     set report {}
+    set lit [reading::lit $records]
     foreach kind {pwm direct} {
-        set selected [reading::select $records $kind]
+        set selected [reading::select $lit $kind]
         lassign [reading::error_of_bound $selected $constants] worst record
         lappend report [format "%s: worst error %.3g of bound at %s (iph %g A)" \
             $kind $worst [dict get $record where] [dict get $record iph]]
+    }
+    if {[set dark [expr {[llength $records] - [llength $lit]}]] > 0} {
+        lappend report "$dark dark [expr {$dark == 1 ? "record" : "records"}] kept out of the fit"
     }
 
     # write beside the target and rename, so a failed run leaves no partial file

@@ -4,53 +4,18 @@
 # currents are compared.
 set root [pwd]
 source [file join $root scripts reading.tcl]
+source [file join $root scripts decks.tcl]
 
 proc fail {message} {
     puts stderr "model: $message"
     exit 1
 }
 
-foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_CORNER} {
-    if {![info exists env($name)]} {
-        fail "$name is not set"
-    }
+if {![info exists env(SIGNOFF_CORNER)]} {
+    fail "SIGNOFF_CORNER is not set"
 }
 set work $env(SIGNOFF_DIR)
 set env(ROOT) $root
-
-# one deck through the corner's header and netlist
-proc simulate {name bench edits} {
-    global root work env
-    set in [open [file join $root benches $bench]]
-    set lines [split [read $in] \n]
-    close $in
-    set body [string map [list {$ROOT} $root] [join [lrange $lines 1 end] \n]]
-    foreach {pattern replacement} $edits {
-        if {![regsub -line $pattern $body $replacement body]} {
-            fail "benches/$bench has no line matching '$pattern'"
-        }
-    }
-
-    set deck [file join $work $name.sp]
-    set out [open $deck w]
-    puts $out "[lindex $lines 0] (model run $name)"
-    puts $out ".include $env(SIGNOFF_HEADER)"
-    puts $out ".include $env(SIGNOFF_NETLIST)"
-    puts $out $body
-    close $out
-
-    set log [file join $work $name.log]
-    if {[catch {exec ngspice -b $deck > $log 2>@1} message]} {
-        fail "ngspice failed on $name: $message"
-    }
-    set in [open $log]
-    set text [read $in]
-    close $in
-    if {[regexp -line {^(error:.*|Error:.*)$} $text line]} {
-        fail "$name: $line"
-    }
-    return $text
-}
 
 # printed vectors, as "plot.name = value" or "name = value"
 proc printed {text names bench} {
@@ -83,11 +48,28 @@ proc records {text bench} {
     return $found
 }
 
+# block benches and the whole channel's transistors, side by side
+set points {{^(\.param iph=.*) points=0} {\1 points=1}}
+if {[catch {
+    decks::write front model_front.sp "comparator path for the model" {}
+    decks::write direct model_direct.sp "direct path for the model" {}
+    decks::write pwm pwm.sp "pwm reading of the whole channel at the model's points" $points
+    decks::write direct_channel direct.sp \
+        "direct-mode reading of the whole channel at the model's points" $points
+    decks::run {front direct pwm direct_channel}
+} results]} {
+    fail $results
+}
+proc output {name} {
+    global results
+    return [dict get $results $name text]
+}
+
 # block parameters
 set units {cint F vrst V vinj V vref V offset V td s ileak A gain A/A residue A tau_col s}
 set parameters [concat \
-    [printed [simulate front model_front.sp {}] {cint vrst vinj vref offset td ileak} model_front] \
-    [printed [simulate direct model_direct.sp {}] {gain residue tau_col} model_direct]]
+    [printed [output front] {cint vrst vinj vref offset td ileak} model_front] \
+    [printed [output direct] {gain residue tau_col} model_direct]]
 
 set params [file join $work params.txt]
 set out [open $params w]
@@ -99,10 +81,7 @@ foreach {name unit} $units {
 }
 close $out
 
-# the whole channel's transistors
-set measured [concat \
-    [records [simulate pwm pwm.sp {{^(\.param iph=.*) points=0} {\1 points=1}}] pwm] \
-    [records [simulate direct_channel direct.sp {{^(\.param iph=.*) points=0} {\1 points=1}}] direct]]
+set measured [concat [records [output pwm] pwm] [records [output direct_channel] direct]]
 
 # the model at the same inputs
 set inputs [file join $work inputs.txt]

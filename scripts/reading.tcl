@@ -1,6 +1,11 @@
 namespace eval reading {
     namespace export load_records bound fit_pwm fit_direct pwm_current \
         direct_current count_time read_current error_of_bound error_pct
+
+    # the logic: a frame with no edge presents 2^19 - 1 counts with direct low
+    variable full_count [expr {2**19 - 1}]
+    variable latency 2
+    variable fclk 20e6
 }
 
 # record parsing
@@ -30,15 +35,25 @@ proc reading::parse_line {line where} {
             ([join $names {, }]), found [expr {[llength $fields] - 1}]"
     }
 
-    set record [dict create kind $kind where $where]
+    # a frame with no edge writes dark in place of its edge time or column current
+    set record [dict create kind $kind where $where dark 0]
     foreach name $names text [lrange $fields 1 end] {
+        if {$text eq "dark" && $name eq [lindex $names end]} {
+            dict set record dark 1
+            continue
+        }
         dict set record $name [number $text $where $name]
     }
     if {[dict get $record iph] <= 0} {
         error "$where: iph must be positive"
     }
 
-    if {$kind eq "pwm"} {
+    if {[dict get $record dark]} {
+        variable full_count
+        variable latency
+        variable fclk
+        dict set record period [count_time $full_count $latency $fclk]
+    } elseif {$kind eq "pwm"} {
         set period [expr {[dict get $record t_edge] - [dict get $record t_start]}]
         if {$period <= 0} {
             error "$where: t_edge is not after t_start (edges swapped?)"
@@ -85,6 +100,17 @@ proc reading::select {records kind} {
     set selected {}
     foreach record $records {
         if {[dict get $record kind] eq $kind} {
+            lappend selected $record
+        }
+    }
+    return $selected
+}
+
+# records with an edge, the only ones a fit takes
+proc reading::lit {records} {
+    set selected {}
+    foreach record $records {
+        if {![dict get $record dark]} {
             lappend selected $record
         }
     }
@@ -153,7 +179,7 @@ proc reading::line_fit {points label} {
 
 proc reading::fit_pwm {records} {
     set points {}
-    foreach record [select $records pwm] {
+    foreach record [select [lit $records] pwm] {
         set current [dict get $record iph]
         set weight [expr {1.0 / [bound pwm $current] ** 2}]
         lappend points $current [expr {1.0 / [dict get $record period]}] \
@@ -164,7 +190,7 @@ proc reading::fit_pwm {records} {
 
 proc reading::fit_direct {records} {
     set points {}
-    foreach record [select $records direct] {
+    foreach record [select [lit $records] direct] {
         set current [dict get $record iph]
         set weight [expr {1.0 / [bound direct $current] ** 2}]
         lappend points [dict get $record icol] $current $weight $current
@@ -176,7 +202,13 @@ proc reading::fit_direct {records} {
 # constants is a dict with a_pwm, b_pwm, a_dir and b_dir, as the fit writes
 # them.
 
+# A dark record reads as the logic presents it, a count of 2^19 - 1 with direct
+# low, whichever bench wrote it.
 proc reading::read_current {record constants} {
+    if {[dict get $record dark]} {
+        return [pwm_current [dict get $constants a_pwm] \
+            [dict get $constants b_pwm] [dict get $record period]]
+    }
     switch -- [dict get $record kind] {
         pwm {
             return [pwm_current [dict get $constants a_pwm] \

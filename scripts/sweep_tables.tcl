@@ -149,8 +149,9 @@ foreach corner $corners {
             }
             set value [reading::read_current $record $constants]
             set ratio [expr {abs($value - $current) / [reading::bound pwm $current]}]
-            puts $channel [format "%-11.4e %-12.6e %-12.6e %+8.4f %7.4f ok" $current \
-                [dict get $record period] $value [expr {100.0 * ($value / $current - 1)}] $ratio]
+            puts $channel [format "%-11.4e %-12.6e %-12.6e %+8.4f %7.4f %s" $current \
+                [dict get $record period] $value [expr {100.0 * ($value / $current - 1)}] $ratio \
+                [expr {[dict get $record dark] ? "dark" : "ok"}]]
             if {$current >= 20e-12} {
                 note_worst pwm $corner $ratio [format "%.3g A" $current]
             } else {
@@ -175,8 +176,16 @@ foreach corner $corners {
             }
             set value [reading::read_current $record $constants]
             set ratio [expr {abs($value - $current) / [reading::bound direct $current]}]
-            puts $channel [format "%-11.4e %-4s %-12.6e %-12.6e %+11.4e %7.4f ok" $current $vcol \
-                [dict get $record icol] $value [expr {$value - $current}] $ratio]
+            # a dark frame has no column current, and reads as its count
+            if {[dict get $record dark]} {
+                set icol -
+                set status dark
+            } else {
+                set icol [format %.6e [dict get $record icol]]
+                set status ok
+            }
+            puts $channel [format "%-11.4e %-4s %-12s %-12.6e %+11.4e %7.4f %s" $current $vcol \
+                $icol $value [expr {$value - $current}] $ratio $status]
             note_worst direct $corner $ratio [format "%.3g A, column at %s V" $current $vcol]
         }
     }

@@ -145,6 +145,30 @@ test parse-no-partial {a bad file after a good one fails the whole read} -body {
     reading::load_records [list [case known_ramp.dat] [case garbled.dat]]
 } -returnCodes error -match glob -result "*garbled.dat:2:*"
 
+# the dark count, 2^19 - 1, read at its clock's middle: 26.214275 ms
+set dark_period [expr {(2**19 - 1 - 2 + 0.5) / 20e6}]
+
+test parse-dark {a dark record of each kind has the dark count's period} -body {
+    lassign [reading::load_records [list [case dark_frames.dat]]] pwm direct
+    list [dict get $pwm kind] [dict get $pwm dark] \
+        [expr {[relative [dict get $pwm period] $dark_period] < 1e-12}] \
+        [dict get $direct kind] [dict get $direct dark] [dict exists $direct icol] \
+        [expr {[relative [dict get $direct period] $dark_period] < 1e-12}]
+} -result {pwm 1 1 direct 1 0 1}
+
+test parse-lit {records with an edge are not dark} -body {
+    set records [reading::load_records [list [case mixed.dat]]]
+    lsort -unique [lmap record $records {dict get $record dark}]
+} -result 0
+
+test parse-dark-misplaced {dark stands only in the last field} -body {
+    reading::load_records [list [case dark_misplaced.dat]]
+} -returnCodes error -match glob -result "*dark_misplaced.dat:1: t_start 'dark' is not a number"
+
+test parse-dark-garbled {a misspelt dark fails} -body {
+    reading::load_records [list [case dark_garbled.dat]]
+} -returnCodes error -match glob -result "*dark_garbled.dat:1: icol 'drak' is not a number"
+
 test parse-no-files {no file given} -body {
     reading::load_records {}
 } -returnCodes error -result "no data file given"
@@ -178,6 +202,22 @@ test reading-pwm-sign {the offset is subtracted} -body {
 
 test reading-direct {a * Icol + b} -body {
     expr {[relative [reading::direct_current 1.02 -3e-9 1e-6] 1.017e-6] < 1e-12}
+} -result 1
+
+test reading-dark {a dark record reads as the logic presents it, from either bench} -body {
+    set records [reading::load_records [list [case dark_frames.dat]]]
+    set constants [dict create a_pwm [expr {1.0 / $charge}] b_pwm 0.0 a_dir 2.0 b_dir 1e-6]
+    set expected [expr {$charge / $dark_period}]
+    lmap record $records {
+        expr {[relative [reading::read_current $record $constants] $expected] < 1e-12}
+    }
+} -result {1 1}
+
+test reading-dark-bound {a dark 20 nA direct frame is judged on its own bound} -body {
+    set records [reading::load_records [list [case dark_frames.dat]]]
+    set constants [dict create a_pwm [expr {1.0 / $charge}] b_pwm 0.0 a_dir 1.0 b_dir 0.0]
+    lassign [reading::error_of_bound [reading::select $records direct] $constants] worst
+    expr {abs($worst - (20e-9 - $charge / $dark_period) / 1e-9) < 1e-9}
 } -result 1
 
 test reading-count-time {middle of the clock period} -body {
@@ -214,6 +254,16 @@ test fit-known-ramp-ignores-direct {direct records do not enter the pwm fit} -bo
     lassign [reading::fit_pwm $records] a b
     expr {[relative $a [expr {1.0 / $charge}]] < 1e-9}
 } -result 1
+
+test fit-ignores-dark {dark records enter neither fit} -body {
+    set records [reading::load_records [list [case known_ramp.dat] [case dark_frames.dat] \
+        [case direct_line.dat]]]
+    lassign [reading::fit_pwm $records] a_pwm b_pwm
+    lassign [reading::fit_direct $records] a_dir b_dir
+    list [expr {[relative $a_pwm [expr {1.0 / $charge}]] < 1e-9}] \
+        [expr {abs($b_pwm) < 1e-9 / 3.6e-3}] \
+        [expr {[relative $a_dir 1.02] < 1e-9}] [expr {[relative $b_dir -3e-9] < 1e-9}]
+} -result {1 1 1 1}
 
 test fit-direct-line {known gain and negative offset} -body {
     set records [reading::load_records [list [case direct_line.dat]]]
@@ -339,6 +389,16 @@ test tool-output {header, constants and residual lines} -body {
         [regexp {^pwm: worst error \S+ of bound at \S+known_ramp.dat:\d+ \(iph \S+ A\)\ndirect: worst error \S+ of bound at \S+direct_line.dat:\d+ \(iph \S+ A\)$} \
             [dict get $result stdout]]
 } -result {0 1 1}
+
+test tool-dark {dark records are kept out of the fit and its report} -body {
+    set out [scratch fit_dark.tcl]
+    set result [run_fit -o $out tests/cases/known_ramp.dat tests/cases/dark_frames.dat \
+        tests/cases/direct_line.dat]
+    list [dict get $result status] \
+        [regexp -line {^pwm: worst error \S+ of bound at \S+known_ramp.dat:\d+} [dict get $result stdout]] \
+        [regexp -line {^direct: worst error \S+ of bound at \S+direct_line.dat:\d+} [dict get $result stdout]] \
+        [regexp -line {^2 dark records kept out of the fit$} [dict get $result stdout]]
+} -result {0 1 1 1}
 
 test tool-precision {sourced constants equal the fit exactly} -body {
     set out [scratch fit_precision.tcl]

@@ -62,11 +62,23 @@ test post-pwm-kind "direct records under a pwm bench fail" -body {
     lindex [post pwm post_direct.log] 0
 } -result 1
 
+test post-pwm-dark "a dark 2 nA frame reads 2.75 pA, 99.86 % low, and is the worst" -body {
+    lassign [post pwm post_pwm_dark.log] status output
+    set dark [expr {72e-15 / ((2**19 - 1 - 2 + 0.5) / 20e6)}]
+    list $status [near [figure $output error_pct] [expr {100.0 * (1 - $dark / 2e-9)}] 1e-6]
+} -result {0 1}
+
 # direct
 
 test post-direct-bound "10 uA read 3 % high is the worst, 0.6 of its bound, above 8 nA at 0.5 nA" -body {
     lassign [post direct post_direct.log] status output
     list $status [near [figure $output error_of_bound] 0.6 1e-4]
+} -result {0 1}
+
+test post-direct-dark "a dark 20 nA frame is 19.997 of its bound, over an 8 nA frame at 0.5" -body {
+    lassign [post direct post_direct_dark.log] status output
+    set dark [expr {72e-15 / ((2**19 - 1 - 2 + 0.5) / 20e6)}]
+    list $status [near [figure $output error_of_bound] [expr {(20e-9 - $dark) / 1e-9}] 1e-6]
 } -result {0 1}
 
 # startup
