@@ -42,13 +42,15 @@ lowend: all
 	tclsh scripts/bench_post.tcl spread build/signoff/channel.sim.lowend/spec/lowend/*/run.log
 
 # cpu time of each bench's nominal runs at typical, signoff's own start included
-BENCHES := pwm pwm_dim direct channel startup hold mirror loop fvf dark
+BENCHES := pwm pwm_dim direct channel startup hold mirror loop fvf dark lowend pwm_spread model
+NOCORNER := logic flow
 cputime: all
 	@mkdir -p build/cputime
-	@for bench in $(BENCHES); do \
-	  /usr/bin/time -f "$$bench %U %S" -o build/cputime/$$bench \
-	    signoff sim signoff/channel.toml $$bench --corner tt --samples 0 > build/cputime/$$bench.log 2>&1 || exit 1; \
-	  awk '{printf "%-8s %7.1f s\n", $$1, $$2 + $$3}' build/cputime/$$bench; \
+	@for bench in $(BENCHES) $(NOCORNER); do \
+	  case " $(NOCORNER) " in *" $$bench "*) corner= ;; *) corner="--corner tt --samples 0" ;; esac; \
+	  /usr/bin/time -f "$$bench %U %S %e" -o build/cputime/$$bench \
+	    signoff sim signoff/channel.toml $$bench $$corner > build/cputime/$$bench.log 2>&1 || exit 1; \
+	  awk '{printf "%-10s %7.1f s CPU %7.1f s wall\n", $$1, $$2 + $$3, $$4}' build/cputime/$$bench; \
 	done
 
 # crossing corners, run once outside CI; figures go to doc/crossings.rst

@@ -257,11 +257,19 @@ benches, and held at every corner.
    * - a_pwm
      - 1.3442e13 per s per A (74.4 fC over the swing)
    * - b_pwm
-     - 2.009 per s
+     - 2.011 per s
    * - a_dir
-     - 1.00002
+     - 1.00001
    * - b_dir
-     - 0.214 nA
+     - 0.215 nA
+
+A frame with no comparator edge before its strobe is a dark frame. The logic then
+presents 2^19 - 1 with direct low, which reads as 2.69 pA, and every bench and the
+model read such a frame by that value against the input's bound rather than stopping.
+The fit leaves dark frames out. The pwm, pwm_dim, direct and startup benches end a
+frame at 1.6 times its nominal ramp rather than at 2^19 clocks, and the channel bench
+strobes a dim frame at 1.25 times, so for them a dark frame is a bound: an edge that
+came later would still read at least 20 % low, outside every reading's bound.
 
 .. image:: sweep_transfer.png
 
@@ -295,7 +303,8 @@ Mismatch
 
 The mirror's gain error at 1 uA is 1.04 % sigma over 30 samples (2 % allowed). The
 direct reading at 8, 20 and 30 nA keeps every sample within 0.814 of its bound, and
-the PWM reading at 20 pA, 1 nA and 30 nA within 3.85 % (5 % allowed). The random
+the PWM reading at 20 pA, 1 nA and 30 nA within 3.85 % (5 % allowed), in the signoff
+run of the clean-clone ``.ci/run`` of 64b9604. The random
 part of the comparator's offset is 11.9 mV sigma at ff_hot (error budget, threshold
 offset).
 
@@ -304,7 +313,8 @@ Loop margins
 
 The mirror loop keeps at least 67.6 degrees of phase margin at 30 nA and 10 uA with
 the column at 0.5 and 2.5 V (55 allowed), and the FVF loop at least 67.0 degrees at
-8 nA and 10 uA (45 allowed), both at ff_hot.
+8 nA and 10 uA (45 allowed), both at ff_hot (signoff run of the clean-clone
+``.ci/run`` of 64b9604).
 
 .. image:: sweep_loop_mirror.png
 
@@ -317,7 +327,7 @@ Power
 ~~~~~
 
 The analog supply takes 13.3 uW in the dark at tt (30 uW allowed), photocurrent
-excluded.
+excluded (dark bench in the signoff run of the clean-clone ``.ci/run`` of 64b9604).
 
 Noise
 ~~~~~
@@ -422,7 +432,7 @@ ff_hot.txt are written by ``make model-params`` from the model bench's block run
      - V
      - -1.43 m
      - -2.13 m
-     - -1.17 m
+     - -1.16 m
    * - td
      - s
      - 40.6 n
@@ -458,22 +468,23 @@ then 3 uA after an az phase). Neither bench reads spice/channel.spice. The bench
 then runs the model in Icarus and the whole channel's transistors at 20 pA, 200 pA,
 2 nA, 12 nA and 25 nA in PWM mode and at 12 nA, 25 nA, 50 nA, 500 nA and 10 uA in
 direct mode, none of which a parameter run used, and compares the two readings
-against the larger of 2 % of reading and 0.4 nA.
+against the larger of 2 % of reading and 0.4 nA. A point at which either gives no
+comparator edge is read as a dark frame, as the logic presents it.
 
-.. list-table:: Model agreement (``signoff sim signoff/channel.toml model --corner tt,ss_cold,ff_hot``)
+.. list-table:: Model agreement (model bench in the signoff run of the clean-clone ``.ci/run`` of 64b9604)
    :header-rows: 1
 
    * - corner
      - error over the bound
      - worst point
    * - tt
-     - 0.283
+     - 0.282
      - direct, 12 nA
    * - ss_cold
-     - 0.590
+     - 0.591
      - direct, 12 nA
    * - ff_hot
-     - 0.129
+     - 0.130
      - direct, 12 nA
 
 The PWM points agree within 0.04 of the bound at every corner. The worst direct

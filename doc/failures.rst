@@ -289,7 +289,12 @@ Wiring slip without an edge at ff_hot
 The planted wiring slip swaps x and z on the mode switches in spice/channel.spice.
 At tt and ss_cold the column current of the slipped channel comes out negative and
 model_agreement reads 243 and 259 of its bound. At ff_hot the slipped channel's
-comparator never fires on the 20 pA ramp, so the pwm run stops the model bench with
-an error and signoff counts the row as giving no value, which does not count as a
-caught fault (clean-clone ``.ci/run`` of 9f3fe81). The fault stays open in
-signoff/pending until a slip is chosen that leaves the edge in place at every corner.
+comparator never fires on the 20 pA ramp, and the pwm run stopped the model bench
+with an error, so signoff counted the row as giving no value, which is no caught
+fault (clean-clone ``.ci/run`` of 9f3fe81). The cause was in the benches, which took
+a frame without an edge for a failed run. A frame without an edge is now a dark
+record, read as the logic presents it (2^19 - 1 counts, direct low), in every deck
+and in the model's testbench. At ff_hot the slipped channel then gives no edge from 20 pA to
+50 nA, reads those frames as dark, and model_agreement reads 1249 of its bound there,
+243 at tt and 259 at ss_cold (faults check of the clean-clone ``.ci/run`` of
+64b9604).

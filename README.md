@@ -45,11 +45,11 @@ loads on the routing between the leaves. ngspice 45 runs the kit's models as
 installed. Limits are the specification's.
 
 All figures below are from the `signoff run signoff/channel.toml` that `.ci/run`
-(through `make test`) ran from a clean clone of revision 9f3fe81. Its spec check
-passed all 22 rows. Its faults check failed on the wiring slip, which gave no value
-at ff_hot (see below), so that run ended SIGNOFF FAIL before signoff/core.toml was
-run. The item now stands in signoff/pending. The revision after it changes no
-circuit, bench or script that a row runs.
+(through `make test`) ran from a clean clone of revision 64b9604. Its spec check
+passed all 22 rows and its faults check caught all three planted faults, so the
+run ended SIGNOFF PASS, and the `signoff run signoff/core.toml` after it ended
+SIGNOFF PASS as well. The revision after it changes the documents and the
+Makefile's `make cputime` target only.
 
 | figure | row | limit | worst | corner | source |
 | --- | --- | --- | --- | --- | --- |
@@ -78,16 +78,16 @@ circuit, bench or script that a row runs.
 | routing and antenna violations | flow_violations | 0 | 0 | | routed logic |
 
 The comparator delay on the 30 nA ramp is 35.4 ns at tt, 34.3 ns at ss_cold and
-36.9 ns at ff_hot (pwm bench, same run). The vrst excursion at the reset after the
+36.8 ns at ff_hot (pwm bench, same run). The vrst excursion at the reset after the
 channel bench's 10 uA frame is 22 mV at tt, 25 mV at ss_cold and 41 mV at ff_hot.
 In the same run the Miller switch driven with the wrong polarity failed
-mirror_loop_pm, and the counter that wraps instead of saturating failed logic_bench.
-x and z swapped on the mode switches in spice/channel.spice drove model_agreement to
-243 of its bound at tt and 259 at ss_cold, but at ff_hot the slipped channel's
-comparator never fired on the 20 pA ramp, so the model bench stopped with no value
-and signoff counted the row as an error rather than a failure. That fault is open in
-signoff/pending. The dropped substrate tie of signoff/core.toml fails `make rules`
-(last shown in the clean-clone run of 8fbd68f).
+mirror_loop_pm (3 of its 12 loop runs found no unity-gain crossing), and the counter
+that wraps instead of saturating failed logic_bench (3 failed checks). x and z
+swapped on the mode switches in spice/channel.spice drove model_agreement to 243 of
+its bound at tt, 259 at ss_cold and 1249 at ff_hot. At ff_hot the slipped channel's
+comparator gives no edge from 20 pA to 50 nA, and those frames are read as dark
+frames (2.69 pA) and fail by value. The dropped substrate tie of signoff/core.toml
+failed `make rules` in the same `.ci/run`.
 
 The rows and items that stand open, with their reasons and best figures, are in
 signoff/pending, which CI prints. The crossing corners are recorded in
@@ -245,6 +245,12 @@ The readings use one gain and offset fit made at typical (fit/constants.tcl):
 - PWM: I = (1/T - b_pwm) / a_pwm, with T = (count - 2 + 0.5) / fclk;
 - direct: I = a_dir x Icol + b_dir.
 
+A frame with no edge is read the same way in every bench and in the model: as a
+count of 2^19 - 1 with direct low (2.69 pA), judged against the input's bound, and
+kept out of the fit. The pwm, pwm_dim, direct and startup benches end a frame at 1.6
+times its nominal ramp and the channel bench strobes a dim frame at 1.25 times, so
+there the dark reading is a bound: a later edge would still read at least 20 % low.
+
 ## Use
 
 The tools needed are ngspice 45, xschem, Magic, KLayout, Icarus Verilog, Yosys,
@@ -272,41 +278,42 @@ The tools also include Magic and KLayout for the layout.
 
 ## Bench CPU time at typical
 
-CPU time of each bench's nominal runs at tt, taken as `make cputime` takes it
+CPU time of each bench's nominal runs at tt, as `make cputime` takes it
 (`/usr/bin/time` around `signoff sim signoff/channel.toml BENCH --corner tt
---samples 0`, signoff's own start included). The ten benches ran one after another
-on this revision, with `make crossings` on four cores beside the first benches and
-a clean-clone `.ci/run` on all eight cores beside the later ones, from the channel
-bench on. One ngspice thread a run.
+--samples 0`, and around `signoff sim signoff/channel.toml BENCH` for the logic and
+flow, which simulate no corner; signoff's own start included). The fifteen benches
+ran one after another on revision 64b9604 with the Makefile of the revision after
+it, on an otherwise idle machine of 8 cores. One ngspice thread a run. The channel
+and model commands start their decks side by side (three and four ngspice runs), and
+signoff runs the direct and loop benches' column levels side by side, so for them
+the wall time is shorter than the CPU time.
 
-| bench | runs at tt | CPU time |
-| --- | --- | --- |
-| pwm | 1 (9 inputs, 20 pA to 30 nA) | 238.1 s |
-| pwm_dim | 1 (5 pA, 70 C) | 194.5 s |
-| direct | 2 (column at 0.5 and 2.5 V, 5 inputs each) | 146.6 s |
-| channel | 3 decks (179.9, 156.1 and 157.4 s), logic in d_cosim | 496.2 s |
-| startup | 1 | 51.1 s |
-| hold | 1 | 79.1 s |
-| mirror | 1 (one sample; the row runs 30) | 18.8 s |
-| loop | 4 (30 nA and 10 uA, column at both ends) | 14.5 s |
-| fvf | 2 (8 nA and 10 uA) | 9.3 s |
-| dark | 1 | 16.7 s |
-| model | 1 command (two block decks, two channel decks, the model in Icarus) | 289.1 s |
-| logic | 1 command, three parameter sets in Icarus, no corners | 11.7 s |
-| flow | 1 command, the stock flow on two threads, no corners | 80.4 s |
+| bench | runs at tt | CPU time | wall time |
+| --- | --- | --- | --- |
+| pwm | 1 (9 inputs, 20 pA to 30 nA) | 79.5 s | 79.2 s |
+| pwm_dim | 1 (5 pA, 70 C) | 11.4 s | 10.9 s |
+| direct | 2 (column at 0.5 and 2.5 V, 5 inputs each) | 94.2 s | 48.7 s |
+| channel | 3 decks side by side (171.0, 146.3 and 143.9 s), logic in d_cosim | 463.8 s | 179.2 s |
+| startup | 1 | 44.7 s | 44.3 s |
+| hold | 1 | 25.3 s | 24.8 s |
+| mirror | 1 (one sample; the row runs 30) | 12.0 s | 11.8 s |
+| loop | 4 (30 nA and 10 uA, column at both ends) | 14.3 s | 5.4 s |
+| fvf | 2 (8 nA and 10 uA) | 9.3 s | 5.6 s |
+| dark | 1 | 16.2 s | 16.0 s |
+| lowend | 1 (the direct deck's own inputs, no mismatch; the row runs 30 samples at 8, 20 and 30 nA with the column at 0.5 and at 2.5 V) | 46.2 s | 46.2 s |
+| pwm_spread | 1 (no mismatch; the row runs 30 samples at 20 pA, 1 nA and 30 nA) | 68.5 s | 67.8 s |
+| model | 1 command: two block decks and two channel decks side by side, the model in Icarus | 105.9 s | 40.5 s |
+| logic | 1 command, three parameter sets in Icarus, no corners | 11.1 s | 10.4 s |
+| flow | 1 command, the stock flow on two threads, no corners | 78.1 s | 62.3 s |
 
-The model, logic and flow lines were timed apart from the others: the model with
-`/usr/bin/time` around `signoff sim signoff/channel.toml model --corner tt` while
-other runs shared the machine, the logic as `tclsh scripts/logic_bench.tcl`, and the
-flow as `signoff sim signoff/channel.toml flow` (user and system time of the flow's
-processes). The longest single run is the pwm deck, 238.1 s (4.0 minutes) against the 5 minute
-budget; the channel's longest deck took 179.9 s (3.0 minutes). The ten benches above
-the model line were timed on revision 8fbd68f, before the model, logic and flow
-benches existed. In the clean-clone `.ci/run` of 9f3fe81, which runs those three as
-well, the spec check of signoff/channel.toml took 1893 s and its faults check 523 s
-(the wiring slip reruns the model bench at every corner). That `.ci/run` stopped
-after the faults check, 2455 s (40.9 minutes) after it started on 8 cores, over the
-30 minutes aimed at.
+The longest single ngspice run is the channel bench's first deck: 171.0 s of CPU
+here, and 209.2 s at tt in the clean-clone `.ci/run`, where it shared the machine
+with the other benches; within the 5 minute bound on one run. The model's decks took 23.8 s
+(comparator path) and 7.0 s (direct path) on the blocks, and 34.0 s (PWM) and 38.5 s
+(direct) on the whole channel. The clean-clone `.ci/run` of 64b9604 took 1099 s
+(18.3 minutes) on 8 cores from start to end: the spec check of
+signoff/channel.toml took 849 s, its faults check 183 s (the wiring slip reruns the
+model bench at every corner), and the checks of signoff/core.toml 33 s.
 
 ## Documents
 
