@@ -15,7 +15,7 @@ iph pd 0 {iph}
 .control
 set num_threads=1
 
-* stop at the edge, with the pwm bench's step rule
+* stop at the edge, with the pwm bench's step rule (its 50 ns floor never binds at 5 pA)
 let tstop = release + 0.2u + 1.6 * 72f / iph_value
 let tmax = 1.6 * 72f / iph_value / 1000
 stop when time > $&release when v(edge) > $&vmid_dig

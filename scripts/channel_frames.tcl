@@ -17,7 +17,8 @@ foreach part $parts {
         fail $message
     }
 }
-if {[catch {decks::run [lmap part $parts {string cat part $part}]} results]} {
+# a frame with no edge leaves t_edge unmeasured, and is read as the logic presents it
+if {[catch {decks::run [lmap part $parts {string cat part $part}] {t_edge}} results]} {
     fail $results
 }
 

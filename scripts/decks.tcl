@@ -31,8 +31,10 @@ proc decks::write {name bench title edits} {
 }
 
 # Runs the written decks side by side, one ngspice thread each, and returns
-# each one's log text and CPU time in seconds, by name.
-proc decks::run {names} {
+# each one's log text and CPU time in seconds, by name. A measure named in
+# may_fail may fail, as a bench's may_fail in signoff/channel.toml lets it; any
+# other error voids the run.
+proc decks::run {names may_fail} {
     global env
     set work $env(SIGNOFF_DIR)
     foreach name $names {
@@ -57,9 +59,10 @@ proc decks::run {names} {
         set in [open [file join $work $name.log]]
         set text [read $in]
         close $in
-        # A dark frame leaves t_edge unmeasured, which the decks test for, as the
-        # benches' may_fail lets it; any other error voids the run.
-        set scanned [regsub -all -line {^Error: measure +t_edge .*$} $text {}]
+        set scanned $text
+        foreach measure $may_fail {
+            set scanned [regsub -all -line "^Error: measure +$measure .*\$" $scanned {}]
+        }
         if {[regexp -line {^(error:.*|Error:.*)$} $scanned line]} {
             error "$name: $line"
         }

@@ -56,7 +56,8 @@ if {[catch {
     decks::write pwm pwm.sp "pwm reading of the whole channel at the model's points" $points
     decks::write direct_channel direct.sp \
         "direct-mode reading of the whole channel at the model's points" $points
-    decks::run {front direct pwm direct_channel}
+    # a point with no edge leaves t_edge unmeasured, and is read as a dark frame
+    decks::run {front direct pwm direct_channel} {t_edge}
 } results]} {
     fail $results
 }
