@@ -12,3 +12,6 @@
 * edge to strobe, at least the column's settling within 0.1 nA (8.3 us worst in the
 * settling bench), and the column reading's window, which ends at the strobe
 .param tes=10u twin=1u
+
+* early read of the column in the handover's tail, for the model's own row
+.param tearly=2u twin_early=0.1u

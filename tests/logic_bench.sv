@@ -24,6 +24,7 @@ module logic_bench;
   logic        direct, valid, az, rst_pd;
   logic        edge_out;
   real         iph = 0.0;
+  real         vcol = 1.5;
   real         icol, vpd;
 
   channel_logic #(.K(K)) logic_dut (
@@ -33,7 +34,7 @@ module logic_bench;
   );
 
   channel_model model (
-    .iph(iph), .rst(rst_pd), .az(az), .\edge (edge_out), .icol(icol), .vpd(vpd)
+    .iph(iph), .vcol(vcol), .rst(rst_pd), .az(az), .\edge (edge_out), .icol(icol), .vpd(vpd)
   );
 
   always #(PERIOD / 2) clk = ~clk;
@@ -280,7 +281,11 @@ module logic_bench;
     settled_frame("handover_30n", 30e-9);
     settled_frame("bright_1u", 1e-6);
     settled_frame("bright_10u", 10e-6);
-    settled_frame("dim_after_bright", 1e-9);
+
+    // The model keeps no analog state from one frame to the next, so this frame tests
+    // the counter's restart after a bright frame at the minimum rst width, and not what
+    // the bright frame leaves in the channel (the channel bench runs that on transistors).
+    settled_frame("counter_restart_after_bright", 1e-9);
 
     // strobe before any edge
     run_frame("early_strobe", 1e-9, NAZ, 20 * PERIOD);
