@@ -13,12 +13,15 @@ vdig vdig 0 {vdig}
 * edge; the light steps while az is high. The channel bench runs the frames as three
 * decks from their own power-up (part 1: dark, 7.5 nA and 1 uA, part 2: 3.5 and
 * 33 nA, part 3: 10 uA then 3.5 nA), so that no single run passes 5 minutes of CPU.
-.param toff=15n tlight={10*tclk}
+* Each deck ends tkick after one more rst rise, so that the reset after every frame,
+* its last included, is watched on vrst. The kick comes about 50 ns after the rise, at
+* the clock edge that raises rst_pd.
+.param toff=15n tlight={10*tclk} tkick=1u
 .param part=0
 .param i1={part == 2 ? 3.5n : part == 3 ? 10u : 0}
 + i2={part == 1 ? 7.5n : part == 2 ? 33n : 3.5n} i3={part == 1 ? 1u : 7.5n}
 + i4=33n i5=1u i6=10u i7=3.5n
-.param frames={part == 0 ? 7 : part == 1 ? 3 : 2} after_bright={part == 3 ? 2 : 7}
+.param frames={part == 0 ? 7 : part == 1 ? 3 : 2}
 .param w1={i1 == 0 ? 256 : i1 > 20n ? ceil((90f/i1+tes)/tclk) : ceil(90f/i1/tclk)}
 + w2={i2 > 20n ? ceil((90f/i2+tes)/tclk) : ceil(90f/i2/tclk)}
 + w3={i3 > 20n ? ceil((90f/i3+tes)/tclk) : ceil(90f/i3/tclk)}
@@ -31,6 +34,7 @@ vdig vdig 0 {vdig}
 .param r5={s4+2} s5={r5+naz+kstretch+1+w5}
 .param r6={s5+2} s6={r6+naz+kstretch+1+w6}
 .param r7={s6+2} s7={r7+naz+kstretch+1+w7}
+.param r8={s7+2}
 
 vclk_in clk_s 0 pulse(0 {vdig} 10n 1n 1n 24n {tclk})
 rclk_in clk_s clk 1k
@@ -41,7 +45,8 @@ vreset_in reset_s 0 pwl(0 {vdig}
 + {toff+r4*tclk} 0 {toff+r4*tclk+1n} {vdig} {toff+(r4+naz)*tclk} {vdig} {toff+(r4+naz)*tclk+1n} 0
 + {toff+r5*tclk} 0 {toff+r5*tclk+1n} {vdig} {toff+(r5+naz)*tclk} {vdig} {toff+(r5+naz)*tclk+1n} 0
 + {toff+r6*tclk} 0 {toff+r6*tclk+1n} {vdig} {toff+(r6+naz)*tclk} {vdig} {toff+(r6+naz)*tclk+1n} 0
-+ {toff+r7*tclk} 0 {toff+r7*tclk+1n} {vdig} {toff+(r7+naz)*tclk} {vdig} {toff+(r7+naz)*tclk+1n} 0)
++ {toff+r7*tclk} 0 {toff+r7*tclk+1n} {vdig} {toff+(r7+naz)*tclk} {vdig} {toff+(r7+naz)*tclk+1n} 0
++ {toff+r8*tclk} 0 {toff+r8*tclk+1n} {vdig})
 rreset_in reset_s reset 1k
 vframe_in frame_s 0 pwl(0 0
 + {toff+s1*tclk} 0 {toff+s1*tclk+1n} {vdig} {toff+(s1+1)*tclk} {vdig} {toff+(s1+1)*tclk+1n} 0
@@ -98,8 +103,8 @@ bcount count 0 v = u(v(c0)-0.6) + 2*u(v(c1)-0.6) + 4*u(v(c2)-0.6)
 .csparam clock={tclk}
 .csparam edge_to_strobe={tes}
 .csparam window={twin}
+.csparam kick_window={tkick}
 .csparam vmid_dig={vdig/2}
-.csparam reset_clocks={naz+kstretch+1}
 .csparam c1={i1}
 .csparam c2={i2}
 .csparam c3={i3}
@@ -108,7 +113,6 @@ bcount count 0 v = u(v(c0)-0.6) + 2*u(v(c1)-0.6) + 4*u(v(c2)-0.6)
 .csparam c6={i6}
 .csparam c7={i7}
 .csparam frame_count={frames}
-.csparam bright_next={after_bright}
 .csparam rise1={r1}
 .csparam rise2={r2}
 .csparam rise3={r3}
@@ -116,6 +120,7 @@ bcount count 0 v = u(v(c0)-0.6) + 2*u(v(c1)-0.6) + 4*u(v(c2)-0.6)
 .csparam rise5={r5}
 .csparam rise6={r6}
 .csparam rise7={r7}
+.csparam rise8={r8}
 .csparam strobe1={s1}
 .csparam strobe2={s2}
 .csparam strobe3={s3}
@@ -127,11 +132,10 @@ bcount count 0 v = u(v(c0)-0.6) + 2*u(v(c1)-0.6) + 4*u(v(c2)-0.6)
 set num_threads=1
 save count direct valid i(vcol_src) v(edge) v(pd) v(rst) v(vrst)
 compose strobes values $&strobe1 $&strobe2 $&strobe3 $&strobe4 $&strobe5 $&strobe6 $&strobe7
-let last_strobe = strobes[frame_count - 1]
-let tstop = offset + (last_strobe + 4) * clock
+compose rises values $&rise1 $&rise2 $&rise3 $&rise4 $&rise5 $&rise6 $&rise7 $&rise8
+let tstop = offset + rises[frame_count] * clock + kick_window
 tran 1n $&tstop 0 10n
 compose currents values $&c1 $&c2 $&c3 $&c4 $&c5 $&c6 $&c7
-compose rises values $&rise1 $&rise2 $&rise3 $&rise4 $&rise5 $&rise6 $&rise7
 let frame_index = 0
 while frame_index lt frame_count
   let current = currents[frame_index]
@@ -173,30 +177,27 @@ while frame_index lt frame_count
     quit 1
   end
   echo record frame $&current $&count_read $&direct_bit $&icol_read $&valid_bit
+
+  * vrst through the reset that follows, against its level just before
+  let t_next = offset + rises[frame_index + 1] * clock
+  let t_before = t_next - 100n
+  let t_after = t_next + kick_window
+  let vrst_level = -1
+  let vrst_high = -1
+  let vrst_low = -1
+  meas tran vrst_level avg v(vrst) from=$&t_before to=$&t_next
+  meas tran vrst_high max v(vrst) from=$&t_next to=$&t_after
+  meas tran vrst_low min v(vrst) from=$&t_next to=$&t_after
+  if vrst_level lt 0 or vrst_high lt 0 or vrst_low lt 0
+    echo error: no vrst level at the reset after frame $&frame_index
+    quit 1
+  end
+  let kick = vrst_high - vrst_level
+  if vrst_level - vrst_low gt kick
+    let kick = vrst_level - vrst_low
+  end
+  echo kick after $&current $&kick
   let frame_index = frame_index + 1
 end
-
-* vrst through the reset after the 10 uA frame, against its level just before
-if bright_next gt frame_count
-  quit 0
-end
-let t_rise = offset + rises[bright_next - 1] * clock
-let t_before = t_rise - 100n
-let t_end = offset + (rises[bright_next - 1] + reset_clocks + 1) * clock
-let vrst_before = -1
-let vrst_high = -1
-let vrst_low = -1
-meas tran vrst_before avg v(vrst) from=$&t_before to=$&t_rise
-meas tran vrst_high max v(vrst) from=$&t_rise to=$&t_end
-meas tran vrst_low min v(vrst) from=$&t_rise to=$&t_end
-if vrst_before lt 0 or vrst_high lt 0 or vrst_low lt 0
-  echo error: no vrst level at the reset after the 10 uA frame
-  quit 1
-end
-let vrst_excursion = vrst_high - vrst_before
-if vrst_before - vrst_low gt vrst_excursion
-  let vrst_excursion = vrst_before - vrst_low
-end
-print vrst_excursion
 .endc
 .end

@@ -26,20 +26,20 @@ proc load_constants {file} {
     return $constants
 }
 
-# the record lines of a run log, without their prefix
-proc extract_records {log} {
+# the record lines of a run log, or those of another prefix, without the prefix
+proc extract_records {log {prefix record}} {
     if {[catch {open $log r} channel]} {
         fail "cannot read $log"
     }
     set lines {}
     foreach line [split [read $channel] \n] {
-        if {[regexp {^record (.*)$} $line -> record]} {
+        if {[regexp "^$prefix (.*)\$" $line -> record]} {
             lappend lines $record
         }
     }
     close $channel
     if {[llength $lines] == 0} {
-        fail "$log holds no record lines"
+        fail "$log holds no $prefix lines"
     }
     return $lines
 }
@@ -164,6 +164,46 @@ proc channel_figures {lines constants threshold table} {
     puts "dark_count = [expr {int($dark_count)}]"
 }
 
+proc parse_kick {line where} {
+    set fields [regexp -all -inline {\S+} $line]
+    if {[llength $fields] != 3 || [lindex $fields 0] ne "after"} {
+        fail "$where: expected 'after iph excursion', found '$line'"
+    }
+    foreach name {iph excursion} text [lrange $fields 1 end] {
+        if {[catch {reading::number $text $where $name} value]} {
+            fail $value
+        }
+        set $name $value
+    }
+    if {$excursion < 0} {
+        fail "$where: excursion $excursion is negative"
+    }
+    return [list $iph $excursion]
+}
+
+# largest vrst excursion over the resets, one after each frame and in the frames' order
+proc kick_figures {lines kicks} {
+    if {[llength $kicks] != [llength $lines]} {
+        fail "[llength $kicks] kick lines for [llength $lines] frames"
+    }
+    set worst -1.0
+    set number 0
+    foreach line $lines kick $kicks {
+        incr number
+        set frame [parse_frame $line "record $number"]
+        lassign [parse_kick $kick "kick $number"] iph excursion
+        if {$iph != [dict get $frame iph]} {
+            fail "kick $number: after a $iph A frame, but frame $number is [dict get $frame iph] A"
+        }
+        if {$excursion > $worst} {
+            set worst $excursion
+            set worst_iph $iph
+        }
+    }
+    puts [format "vrst_kick_mv = %.2f" [expr {$worst * 1e3}]]
+    puts [format "vrst_kick_after_na = %g" [expr {$worst_iph * 1e9}]]
+}
+
 # spread of the direct reading error over mismatch samples, grouped by light and column level
 proc spread_figures {logs constants} {
     set groups [dict create]
@@ -271,6 +311,7 @@ switch -- $kind {
             set threshold [load_threshold [file join $root build cosim threshold]]
         }
         channel_figures $lines $constants $threshold $table
+        kick_figures $lines [extract_records $log kick]
     }
     default {
         fail "unknown bench kind '$kind'"

@@ -27,7 +27,7 @@ foreach part $parts {
     set result [dict get $results part$part]
     puts [format "cpu_part${part}_s = %.1f" [dict get $result cpu]]
     foreach line [split [dict get $result text] \n] {
-        if {[regexp {^(record |vrst_excursion)} $line]} {
+        if {[regexp {^(record|kick) } $line]} {
             puts $joined $line
             puts $line
         }

@@ -142,6 +142,31 @@ test post-channel-no-dark "a run without a dark frame fails" -body {
     lindex [post channel post_channel_no_dark.log] 0
 } -result 1
 
+test post-channel-kick "the largest vrst kick is 26.8 mV, after the 1 nA frame" -body {
+    lassign [post channel post_channel.log] status output
+    list $status [near [figure $output vrst_kick_mv] 26.8 1e-4] [figure $output vrst_kick_after_na]
+} -result {0 1 1}
+
+test post-channel-no-kick "a run without kick lines fails" -body {
+    lassign [post channel post_channel_no_kick.log] status output
+    list $status [regexp {no kick lines} $output]
+} -result {1 1}
+
+test post-channel-kick-missing "a frame without its kick line fails" -body {
+    lassign [post channel post_channel_kick_missing.log] status output
+    list $status [regexp {3 kick lines for 4 frames} $output]
+} -result {1 1}
+
+test post-channel-kick-garbled "a kick with a unit suffix fails" -body {
+    lassign [post channel post_channel_kick_garbled.log] status output
+    list $status [regexp {kick 2: excursion '26.8mV' is not a number} $output]
+} -result {1 1}
+
+test post-channel-kick-order "a kick that names another frame than its own fails" -body {
+    lassign [post channel post_channel_kick_order.log] status output
+    list $status [regexp {kick 3: after a 1e-0?6 A frame, but frame 3 is 3e-0?8 A} $output]
+} -result {1 1}
+
 
 
 # spread over samples
