@@ -7,14 +7,8 @@ proc fail {message} {
   exit 1
 }
 
-proc number {text pattern what} {
-  if {![regexp -line $pattern $text -> value] || ![string is double -strict $value]} {
-    fail "no $what in the timing session's output"
-  }
-  return $value
-}
-
 set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root scripts flow_reports.tcl]
 if {[info exists env(SIGNOFF_DIR)] && $env(SIGNOFF_DIR) ne ""} {
   set work [file normalize $env(SIGNOFF_DIR)]
 } else {
@@ -53,10 +47,17 @@ foreach name {6_final.odb 6_final.spef} {
 
 # routing violations
 set drc_report [file join $reports 5_route_drc.rpt]
-if {![file exists $drc_report]} { fail "missing $drc_report" }
+set route_log [file join $work logs $platform $design $variant 5_2_route.log]
+foreach name [list $drc_report $route_log] {
+  if {![file exists $name]} { fail "missing $name" }
+}
 set handle [open $drc_report]
-set routing [regexp -all -line {^\s*violation type:} [read $handle]]
+set report [read $handle]
 close $handle
+set handle [open $route_log]
+set log [read $handle]
+close $handle
+if {[catch {flow_reports::routing_violations $report $log} routing]} { fail $routing }
 
 # timing and antennas of the final design
 set libraries [file join $flow_home platforms $platform lib]
@@ -72,6 +73,8 @@ puts $handle [join [list \
   "source [file join $root flow constraint.sdc]" \
   "puts \"result setup \[worst_slack -max\]\"" \
   "puts \"result hold \[worst_slack -min\]\"" \
+  "puts \"result setup_paths \[llength \[find_timing_paths -path_delay max\]\]\"" \
+  "puts \"result hold_paths \[llength \[find_timing_paths -path_delay min\]\]\"" \
   "puts \"result antenna \[check_antennas\]\""] \n]
 close $handle
 
@@ -84,11 +87,8 @@ set output [read $handle]
 close $handle
 if {[regexp -line {^\[ERROR} $output]} { fail "the timing session reported an error, see $sta_log" }
 
-set setup [number $output {^result setup (\S+)$} "setup slack"]
-set hold [number $output {^result hold (\S+)$} "hold slack"]
-set antenna [number $output {^result antenna (\S+)$} "antenna count"]
-if {![string is integer -strict $antenna]} { fail "antenna count $antenna is not an integer" }
+if {[catch {flow_reports::timing $output} timing]} { fail $timing }
 
-puts [format "setup_slack_ns = %.4f" $setup]
-puts [format "hold_slack_ns = %.4f" $hold]
-puts "violations = [expr {$routing + $antenna}]"
+puts [format "setup_slack_ns = %.4f" [dict get $timing setup]]
+puts [format "hold_slack_ns = %.4f" [dict get $timing hold]]
+puts "violations = [expr {$routing + [dict get $timing antenna]}]"
