@@ -41,7 +41,7 @@ C {devices/lab_pin.sym} 520 -30 0 1 {name=l25 lab=tail}
 C {devices/lab_pin.sym} 480 0 0 0 {name=l26 lab=nbias}
 C {devices/lab_pin.sym} 520 30 0 1 {name=l27 lab=vss}
 C {devices/lab_pin.sym} 520 0 0 1 {name=l28 lab=vss}
-T {tail about 2.8 uA for comparator speed} 560 -15 0 0 0.2 0.2 {}
+T {tail 2.9 uA at tt for comparator speed, 3.0 uA while regulating} 560 -15 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1100 -400 0 0 {name=M6 l=0.5u w=7.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1120 -430 0 1 {name=l29 lab=vdd}
 C {devices/lab_pin.sym} 1080 -400 0 0 {name=l30 lab=first}
@@ -53,7 +53,7 @@ C {devices/lab_pin.sym} 1120 -30 0 1 {name=l33 lab=out}
 C {devices/lab_pin.sym} 1080 0 0 0 {name=l34 lab=nbias}
 C {devices/lab_pin.sym} 1120 30 0 1 {name=l35 lab=vss}
 C {devices/lab_pin.sym} 1120 0 0 1 {name=l36 lab=vss}
-T {sink about 3.6 uA, rest of the budget} 1160 -15 0 0 0.2 0.2 {}
+T {sink 3.6 uA at tt while regulating, about 5 pA in the dark with out at vss} 1160 -15 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1500 -400 0 0 {name=M8 l=1u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1520 -430 0 1 {name=l37 lab=miller}
 C {devices/lab_pin.sym} 1480 -400 0 0 {name=l38 lab=direct_b}
