@@ -286,8 +286,10 @@ module logic_bench;
     run_frame("early_strobe", 1e-9, NAZ, 20 * PERIOD);
 
     // saturation
-    // The second frame's edge comes 20000 clocks after the counter is full,
-    // so a counter that wraps would present a small count with direct high.
+    // The counter must hold at 2^19 - 1. One that wraps to zero after 2^19 - 1
+    // instead reads the second frame's edge, 20000 clocks after the counter is
+    // full, as a short count (20002, direct low). The dark frame cannot show it,
+    // because a strobe with no edge presents 2^19 - 1 whatever the counter holds.
     beyond = (2.0 ** 19 + 20000.5) / FCLK;
     run_frame("saturated_dark", 0.0, NAZ, (2.0 ** 19 + 1000) * PERIOD);
     run_frame("saturated_late_edge", current_for(beyond), NAZ, (2.0 ** 19 + 40000) * PERIOD);
