@@ -328,6 +328,48 @@ Power
 
 The analog supply takes 13.3 uW in the dark at tt (30 uW allowed), photocurrent
 excluded (dark bench in the signoff run of the clean-clone ``.ci/run`` of 64b9604).
+Of its 4.03 uA the amplifier's tail takes 2.91 uA. The second stage carries 3.63 uA
+only while the amplifier regulates (az and direct mode), because before the edge
+out sits at vss and the sink is idle. These currents are from a copy of the dark
+bench run by hand on the schematic netlists at tt.
+
+Reset kick on vrst
+~~~~~~~~~~~~~~~~~~
+
+vrst is kicked when the reset switch closes at the rise of rst_pd, and the kick
+depends on the frame before the reset. The channel bench feeds vrst through 1 kOhm
+and watches it for 1 us after the rst rise that follows each of its seven frames.
+It prints the largest excursion from the level just before the rise (vrst_kick_mv)
+and the photocurrent of the frame that preceded it (vrst_kick_after_na). At tt both
+extremes come about 50 ns after the rst rise, at the clock edge that raises rst_pd.
+
+.. list-table:: vrst kick (``signoff sim signoff/channel.toml channel --corner CORNER``, revision dae48ad)
+   :header-rows: 1
+
+   * - corner
+     - largest kick
+     - after the frame of
+     - after the 10 uA frame
+     - after the dark frame
+   * - tt
+     - 27.0 mV
+     - 3.5 nA
+     - 22.0 mV
+     - 15.4 mV
+   * - ss_cold
+     - 25.0 mV
+     - 10 uA
+     - 25.0 mV
+     - 12.5 mV
+   * - ff_hot
+     - 47.7 mV
+     - 33 nA
+     - 41.2 mV
+     - 18.2 mV
+
+The frames from 3.5 nA to 1 uA, in which the comparator fired, leave kicks within
+0.7 mV of one another at each corner. Channels that share a vrst line and are reset
+together add their kicks.
 
 Noise
 ~~~~~

@@ -224,9 +224,12 @@ unless another run is named.
      - low
      - The reset switch is driven by rst_sw, rst_hv gated by direct_b, so it
        closes only after the latch is cleared and S1 is open.
-     - channel bench, figure vrst_excursion at the reset after the 10 uA frame:
-       22 mV at tt, 25 mV at ss_cold, 41 mV at ff_hot, the charge of pd taken
-       back from x's level through the reset switch.
+     - channel bench, figure vrst_kick_mv, the largest vrst excursion over the
+       resets after every frame: 27.0 mV at tt (after 3.5 nA), 25.0 mV at
+       ss_cold (after 10 uA) and 47.7 mV at ff_hot (after 33 nA), from
+       ``signoff sim signoff/channel.toml channel`` at revision dae48ad. After
+       the 10 uA frame it is 22 mV at tt, 25 mV at ss_cold and 41 mV at ff_hot,
+       the charge of pd taken back from x's level through the reset switch.
 
 Checked and found sound by the first review: the signal polarity of the direct
 loop, the threshold count between T(30 nA) and T(8 nA) with margin, the 19-bit

@@ -78,16 +78,22 @@ Makefile's `make cputime` target only.
 | routing and antenna violations | flow_violations | 0 | 0 | | routed logic |
 
 The comparator delay on the 30 nA ramp is 35.4 ns at tt, 34.3 ns at ss_cold and
-36.8 ns at ff_hot (pwm bench, same run). The vrst excursion at the reset after the
-channel bench's 10 uA frame is 22 mV at tt, 25 mV at ss_cold and 41 mV at ff_hot.
-In the same run the Miller switch driven with the wrong polarity failed
-mirror_loop_pm (3 of its 12 loop runs found no unity-gain crossing), and the counter
-that wraps instead of saturating failed logic_bench (3 failed checks). x and z
-swapped on the mode switches in spice/channel.spice drove model_agreement to 243 of
-its bound at tt, 259 at ss_cold and 1249 at ff_hot. At ff_hot the slipped channel's
-comparator gives no edge from 20 pA to 50 nA, and those frames are read as dark
-frames (2.69 pA) and fail by value. The dropped substrate tie of signoff/core.toml
-failed `make rules` in the same `.ci/run`.
+36.8 ns at ff_hot (pwm bench, same run). In the same run the Miller switch driven
+with the wrong polarity failed mirror_loop_pm (3 of its 12 loop runs found no
+unity-gain crossing), and the counter that wraps instead of saturating failed
+logic_bench (3 failed checks). x and z swapped on the mode switches in
+spice/channel.spice drove model_agreement to 243 of its bound at tt, 259 at ss_cold
+and 1249 at ff_hot. At ff_hot the slipped channel's comparator gives no edge from
+20 pA to 50 nA, and those frames are read as dark frames (2.69 pA) and fail by
+value. The dropped substrate tie of signoff/core.toml failed `make rules` in the
+same `.ci/run`.
+
+The channel bench watches vrst at the reset after each of its seven frames and
+prints the largest kick (vrst_kick_mv) with the photocurrent of the frame before it
+(vrst_kick_after_na). At revision dae48ad, `signoff sim signoff/channel.toml channel
+--corner tt` gave 27.0 mV after the 3.5 nA frame, and the same command at ff_hot
+47.7 mV after the 33 nA frame and at ss_cold 25.0 mV after the 10 uA frame. After
+the 10 uA frame alone the kick is 22.0 mV at tt and 41.2 mV at ff_hot.
 
 The rows and items that stand open, with their reasons and best figures, are in
 signoff/pending, which CI prints. The crossing corners are recorded in
