@@ -298,3 +298,36 @@ and in the model's testbench. At ff_hot the slipped channel then gives no edge f
 50 nA, reads those frames as dark, and model_agreement reads 1249 of its bound there,
 243 at tt and 259 at ss_cold (faults check of the clean-clone ``.ci/run`` of
 64b9604).
+
+Model's column early in the handover's tail
+-------------------------------------------
+At the edge the handover drives the column with 20 to 30 uA for about 1.1 us at tt
+and ff_hot (0.2 to 1 us at ss_cold) until x has recovered, and then the column
+approaches its final value with a fast tail (0.15 to 0.18 us at 12 nA) and a slow one
+(about 2.1 us at every input). The model's single column time constant, timed from a
+block bench's own 100 ns input step, settled within 0.1 nA in under 1 us, so an early
+read 1.9 to 2 us after the edge could not agree. Three attempts, each run with
+``signoff sim signoff/channel.toml model --corner tt,ss_cold,ff_hot`` on the
+extracted core:
+
+1. A pulse and two exponential tails, each measured on the channel wired from its
+   leaves at 8 nA and 3 uA and interpolated in log(iph). At 3 uA the fast tail does
+   not fall steadily, so it was left out with a placeholder time constant of 0.1 us,
+   which the interpolation pulled the 12 nA tail toward. model_early read 0.48 at tt,
+   0.55 at ss_cold and 1.055 at ff_hot (12 nA, column at 0.5 V).
+2. The bright input took the dim input's fast time constant. The 12 nA point then
+   agreed (0.11), but the fast tail at 25 and 50 nA came out far too large, because
+   its size falls much faster with iph than log(iph) interpolation gives: 1.58 at
+   ff_hot (50 nA).
+3. Runs of the whole channel by hand (ngspice on the extracted core, outside
+   signoff) at 12, 25, 50 and 100 nA showed that the fast tail's time constant
+   goes as 1 / (Ibias + iph), the current at the mirror's input (its product with
+   Ibias + iph stayed within 10 % at ff_hot and at tt), and that its size hardly
+   moves with iph about 0.25 us after the pulse. The fast tail is now measured at
+   8 nA alone, 0.3 and 0.6 us after the pulse, and scaled that way; the slow tail's
+   size is a power of iph through its 8 nA and 3 uA values. model_early read 0.55 at
+   tt, 0.68 at ss_cold and 0.52 at ff_hot, and model_agreement 0.24, 0.63 and 0.29.
+
+The direct decks of the model bench step at 10 ns, because at 50 ns the early read at
+12 nA moved by 0.15 nA (0.38 of the bound) while the reading at the strobe moved by
+0.4 pA.
