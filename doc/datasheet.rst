@@ -221,7 +221,7 @@ column ADC samples col.
        (sample bench, ``make budget``, extracted core)
    * - first rst after power-up
      - 600 clocks (30 us)
-     - the bias and the first sample settle 24.4 to 25.9 us after a 1 us supply ramp
+     - the bias and the first sample settle 25.5 to 25.9 us after a 1 us supply ramp
        (sample bench, ``make budget``)
    * - az
      - the whole of rst
@@ -240,6 +240,39 @@ column ADC samples col.
    * - strobe before any edge
      - count 2^19 - 1, direct low
      - logic bench
+
+While az is high the amplifier regulates the idle mirror as in direct mode, and the
+sampled sink takes M3's idle current on its hold capacitor. At az's rise the hold
+capacitor is pre-charged from nbias for about 0.8 us with the column switch still
+closed, then the column switch opens and the sample switch closes. Charge is an
+input of the gate that drives sample, so the sample switch cannot close while the
+pre-charge switch is on. At az's fall the sample switch opens first. The delayed
+release that ends the regulation and closes the column switch waits until the
+sample line itself is below about 0.7 V, so it cannot start while sample is high.
+
+.. list-table:: Sample ordering, worst of two az phases
+   :header-rows: 1
+
+   * - margin
+     - tt
+     - ss_cold
+     - ff_hot
+   * - az's fall: sample switch off to the end of regulation
+     - 3.72 ns
+     - 4.04 ns
+     - 3.71 ns
+   * - az's rise: pre-charge switch off to sample switch on
+     - 17.99 ns
+     - 17.25 ns
+     - 15.07 ns
+
+A switch on the hold node counts as on while its gate is above the hold node's
+voltage, and the regulation as ended at the first 10 % move of late, reg_b or reg.
+One az phase is the first reset after a 1 us supply ramp and the other follows a
+10 uA frame (sample_order bench, extracted core, from
+``signoff sim signoff/channel.toml sample_order --corner tt`` and likewise at
+ss_cold and ff_hot). Most of the rise margin is the slow rise of the sample gate's
+weak pull-up, which costs nothing against a 13 us sample.
 
 Transfer and fit
 ----------------

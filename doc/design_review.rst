@@ -123,7 +123,7 @@ unless another run is named.
        is pre-charged from nbias at az's rise, and the ramp that ends the
        pre-charge is discharged from nbias, so it waits for the bias. The
        minimum first reset after power-up is 600 clocks (30 us).
-     - sample bench (``make budget``): the hold node settles 24.4 to 25.9 us
+     - sample bench (``make budget``): the hold node settles 25.5 to 25.9 us
        after power-up at tt, ss_cold and ff_hot; startup row 0.280 of the bound
        worst with a 600-clock first reset; logic self-check (``make logic-test``).
    * - S2

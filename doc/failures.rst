@@ -44,6 +44,10 @@ the comparator edge with 'timestep too small, trouble with node vrst':
   message. The vrst node had no capacitance of its own besides the switch's
   junction. The channel now carries a 20 fF wire load on vrst and on vref, as the
   lines to the pixel will, and the runs complete.
+* sample_order at tt on the mode switch as it was before the sample interlock, at
+  the end of the pre-charge in the az phase after a 10 uA frame. The bench now takes
+  the sample bench's ``abstol=1e-14`` and ``chgtol=1e-17``, with which that run
+  completes.
 
 Impact ionisation in the FVF sink cascode
 -----------------------------------------
@@ -298,3 +302,23 @@ and in the model's testbench. At ff_hot the slipped channel then gives no edge f
 50 nA, reads those frames as dark, and model_agreement reads 1249 of its bound there,
 243 at tt and 259 at ss_cold (faults check of the clean-clone ``.ci/run`` of
 64b9604).
+
+Sample switch closing while the pre-charge switch was on
+--------------------------------------------------------
+Before the sample interlock, sample rose while charge was still above the hold
+level, so w was joined to nbias through hold. In the sample_order bench (extracted
+core) the overlap
+was 2.4 to 3.1 ns at the az phase after a 10 uA frame and 7.9 ns (ss_cold), 13.5 ns
+(tt) and 53.1 ns (ff_hot) at the first az phase after a supply ramp, where late
+rises slowly with the bias. The first cut of the fix added charge to the sample gate
+as a plain third input, with its three series PMOS at 3 um. A DC sweep of that gate,
+run by hand with ngspice, puts its switching point at a charge of 1.5 to 1.9 V over
+the three corners, well above the hold level (0.65 to 0.80 V) below which the
+pre-charge switch has no channel. In the bench, then started from the operating
+point instead of a supply ramp, sample passed the hold level only 0.50 ns (ss_cold),
+0.71 ns (tt) and 1.68 ns (ff_hot) after charge did, so the order still rested on
+the two inverters after the gate. The charge input's PMOS (G3A) is now a weak
+0.3 um by 10 um device and its NMOS (G2C) 1 um, so the gate switches only once
+charge is below 0.60 to 0.73 V, and the margin is at least 15.1 ns. The release at
+az's fall uses the same ratio (K1 against K2) and trips when sample is at 0.63 to
+0.77 V.

@@ -228,7 +228,7 @@ residue is the only offset left.
 | timing | minimum | set by |
 | --- | --- | --- |
 | rst width (N_az) | 260 clocks (13 us) | the sample settles within 0.05 nA (0.1 mV on the hold node) 11.5 to 11.9 us after a 10 uA frame at tt, ss_cold and ff_hot (sample bench, `make budget`, column at 1.5 V) |
-| first rst after power-up | 600 clocks (30 us) | the bias and the first sample settle 24.4 to 25.9 us after a 1 us supply ramp (sample bench, `make budget`) |
+| first rst after power-up | 600 clocks (30 us) | the bias and the first sample settle 25.5 to 25.9 us after a 1 us supply ramp (sample bench, `make budget`) |
 | edge to strobe, direct reading | 10 us (200 clocks) | the column is within 0.1 nA of its final value 8.6 us after the edge at worst (settling bench, `make budget`, ff_hot) |
 | threshold count | 90 | every channel frame outside 8 to 30 nA counts at least 43 clocks away from it (channel bench, every corner) |
 
