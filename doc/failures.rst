@@ -340,8 +340,7 @@ Sample switch closing while the pre-charge switch was on
 --------------------------------------------------------
 Before the sample interlock, sample rose while charge was still above the hold
 level, so w was joined to nbias through hold. In the sample_order bench (extracted
-core) the overlap
-was 2.4 to 3.1 ns at the az phase after a 10 uA frame and 7.9 ns (ss_cold), 13.5 ns
+core) the overlap was 2.4 to 3.1 ns at the az phase after a 10 uA frame and 7.9 ns (ss_cold), 13.5 ns
 (tt) and 53.1 ns (ff_hot) at the first az phase after a supply ramp, where late
 rises slowly with the bias. The first cut of the fix added charge to the sample gate
 as a plain third input, with its three series PMOS at 3 um. A DC sweep of that gate,
