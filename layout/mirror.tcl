@@ -11,8 +11,8 @@ proc rect {layer x1 y1 x2 y2} {
 # w is the width of one finger. side is the gate contacts' side (top, bottom, or
 # none for contacts drawn here below the device); the source and drain strips are
 # free on the other side. Fingers share their strips, so a row of nf fingers has
-# nf + 1 strips. Returns a dict of positions.
-proc mos {name type gx gy w l side {nf 1}} {
+# nf + 1 strips. options go to the generator as they are. Returns a dict of positions.
+proc mos {name type gx gy w l side {nf 1} {options {}}} {
     switch $side {
         top {set contacts {topc 1 botc 0}}
         bottom {set contacts {topc 0 botc 1}}
@@ -32,7 +32,7 @@ proc mos {name type gx gy w l side {nf 1}} {
     set x1 [expr {$gx - $halfx}]
     set y1 [expr {$gy - $low}]
     box values ${x1}um ${y1}um ${x1}um ${y1}um
-    magic::gencell sg13g2::sg13_hv_$type $name w $w l $l nf $nf {*}$contacts
+    magic::gencell sg13g2::sg13_hv_$type $name w $w l $l nf $nf {*}$contacts {*}$options
 
     # the placement rules above are the generator's; stop if it drew otherwise
     select cell $name
@@ -213,16 +213,17 @@ vwire metal3 $sink_mid 3.0 9.0
 
 # sample switch MSW, its dummy MSD and the pre-charge switch MPC in one diffusion:
 # w, sample, hold, sample_b, hold, charge, nbias
-set switch [mos MSW nmos 58.6 9.2 0.3 0.45 none 3]
-foreach k {0 1 2 3} {
-    grow_rail $switch $k 9.8
-}
+# The strips get no via1, so no metal2 of w stands beside metal2 of hold.
+set switch [mos MSW nmos 58.6 9.2 0.3 0.45 none 3 {viasrc 0 viadrn 0}]
 
 # w: MCS drain to the sample switch
+# The riser from M4 lands on the drain strip 2 um below the hold bar, to keep its
+# via stack away from the bar.
 set w_riser [dict get $mcs gate]
 set w_track [dict get $switch centre]
+set w_landing 7.9
 exit_strip $mcs 1 [expr {$w_track + 0.15}]
-hwire metal1 $w_riser [strip $switch 0] $w_track
+hwire metal1 [strip $mcs 1] [strip $switch 0] $w_track
 
 # hold: both inner strips, the held half's gate bar, then up to the capacitor
 set hold_x [gate $switch 1]
@@ -252,11 +253,27 @@ foreach k {0 1 2} {
     rect metal2 [expr {$x - 0.1}] 0.0 [expr {$x + 0.1}] [dict get $switch pad]
 }
 
-# vss shield over the hold bar, tied down to the top substrate tie
+# vss shields round the hold bar, tied down to the top substrate tie: metal3 over the
+# bar and the held half's gates, metal2 beside the bar
+# Magic's extraction couples lines several um away to these gates unless a plane
+# between shields them, so the metal3 covers the gates as far as sink_mid allows.
 rect metal3 2.3 [expr {$hold_pad - 0.15}] 58.8 12.1
+rect metal3 2.3 7.95 [expr {$sink_mid - 0.41}] 12.1
+rect metal2 2.3 [expr {$hold_pad + 0.75}] 59.0 11.9
 foreach x {10.0 30.0} {
     stack 1 3 $x 11.85
 }
+
+# vss between w and hold at the switch: metal2 under the bar, a metal1 wall between
+# the w and hold strips
+set wall_x [gate $switch 0]
+set wall_y [expr {$hold_pad - 0.47}]
+hwire metal2 55.15 58.2 $wall_y
+via 2 55.3 $wall_y
+rect metal3 55.15 $wall_y 55.45 [expr {$hold_pad - 0.15}]
+via 1 58.2 $wall_y
+rect metal1 58.2 [expr {$wall_y - 0.15}] [expr {$wall_x + 0.085}] [expr {$wall_y + 0.15}]
+rect metal1 [expr {$wall_x - 0.085}] [expr {[dict get $switch pad] + 0.33}] [expr {$wall_x + 0.085}] $wall_y
 
 # hold capacitor, bottom plate (metal5) on vss, top plate (TopMetal1) on hold
 # The generator's bottom plate reaches 0.6 um past the MIM on each side. The plate's
@@ -277,9 +294,25 @@ rect metal5 [expr {$cap_vss_x - 0.5}] 11.6 [expr {$cap_vss_x + 0.5}] [expr {$cap
 
 # Lines beside the capacitor see its top plate: a vss wall in metal4 between w and the
 # hold stack, and the bottom plate carried on over col and connect.
-rect metal4 57.9 10.1 58.2 13.6
+rect metal4 57.9 7.75 58.2 13.6
 via 3 58.05 10.6
+via 4 58.05 13.3
 rect metal5 35.8 $cap_y $cap_x [expr {$cap_y + $cap_plate}]
+
+# metal5 vss round the hold island
+rect metal5 51.0 8.9 61.35 11.7
+rect metal5 51.0 11.7 58.3 $cap_y
+rect metal5 60.55 11.7 61.35 $cap_y
+
+# TopMetal2 plate on vss over CH and the switch corner, against lines of an array
+# and light, fed from the bottom plate through a TopMetal1 pad left of CH
+rect metal6 37.0 22.0 40.8 24.0
+rect via5 39.86 22.69 40.48 23.31
+rect via6 37.05 22.05 38.95 23.95
+rect metal7 36.5 7.0 61.35 34.5
+
+# no fill under the plate
+rect fillblock 36.5 7.0 61.35 34.5
 
 # slew boost and column switch nmos: MKN, MB, MSN above the top tie
 set mkn [mos MKN nmos 7.0 14.0 0.3 10 top]
@@ -389,8 +422,9 @@ foreach k {1 3 5 7} {
 hwire metal3 [strip $m4 1] $msn_w 18.8
 via 3 $msn_w $w_y
 hwire metal4 $msn_w $w_riser $w_y
-vwire metal4 $w_riser $w_y $w_track
-stack 1 4 $w_riser $w_track
+vwire metal4 $w_riser $w_y $w_landing
+stack 1 4 $w_riser $w_landing
+hwire metal1 $w_riser [strip $mcs 1] $w_landing
 
 # col: out at the top edge
 vwire metal3 $msn_col [expr {[dict get $msp low] + 0.3}] $well_y2
@@ -466,6 +500,10 @@ pin connect metal3 38.1 50.8 11
 pin connect_b metal2 35.9 50.8 12
 pin vdd metal1 10.0 [expr {$well_y2 - 0.9}] 13
 pin vss metal1 10.0 0.25 14
+
+# hold named for the shield rule, which traces it from this label
+box values ${hold_x}um 12.0um ${hold_x}um 12.0um
+label hold FreeSans 0.3 0 0 0 c metal2
 
 finish mirror
 quit -noprompt

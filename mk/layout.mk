@@ -18,8 +18,8 @@ build/layout/%.gds: layout/%.tcl
 build/layout/fvf.gds: | build/layout/amp.gds
 build/layout/mirror.gds: | build/layout/fvf.gds
 
-# the project's own latch-up (LU.b) and wide-metal spacing rules on every drawn block
-RULES := latchup wide_metal
+# the project's own latch-up (LU.b), wide-metal spacing and hold shield rules on every drawn block
+RULES := latchup wide_metal hold_shield
 
 .PHONY: rules
 rules: $(LAYOUT_GDS)

@@ -42,6 +42,12 @@ proc rule {script gds} {
 set clean [gds_of rules_clean]
 set far [gds_of rules_far_tie]
 set narrow [gds_of rules_metal_space]
+set shielded [gds_of rules_hold_shielded]
+set open_plate [gds_of rules_hold_open_plate]
+set open_diffusion [gds_of rules_hold_open_diffusion]
+set floating [gds_of rules_hold_floating_shield]
+set no_vss [gds_of rules_hold_no_vss]
+set no_label [gds_of rules_hold_no_label]
 set garbled [file join $work garbled.gds]
 set channel [open $garbled w]
 puts $channel "not a layout"
@@ -74,13 +80,51 @@ test wide-far-case {the latch-up case has no metal fault} -body {
     lindex [rule wide_metal $far] 0
 } -result 0
 
-test missing {a missing layout fails both rules} -body {
-    set missing [file join $work no_such_cell.gds]
-    list [lindex [rule latchup $missing] 0] [lindex [rule wide_metal $missing] 0]
-} -result {2 2}
+test hold-shielded {a hold plate and a hold diffusion under vss TopMetal2 pass} -body {
+    lassign [rule hold_shield $shielded] status output
+    list $status [regexp {hold shield: clean} $output]
+} -result {0 1}
 
-test garbled {an unreadable layout fails both rules} -body {
-    list [expr {[lindex [rule latchup $garbled] 0] != 0}] [expr {[lindex [rule wide_metal $garbled] 0] != 0}]
+test hold-open-plate {a hold plate outside the TopMetal2 fails at its place} -body {
+    lassign [rule hold_shield $open_plate] status output
+    list $status [regexp {MIM top plate on hold is not under vss TopMetal2: MIM \(36/0\) at x 0\.60 y 0\.60 \(um\), up to x 7\.40 y 7\.40} $output] \
+        [regexp {diffusion on hold} $output]
+} -result {1 1 0}
+
+test hold-open-diffusion {a hold diffusion outside the TopMetal2 fails at its place} -body {
+    lassign [rule hold_shield $open_diffusion] status output
+    list $status [regexp {diffusion on hold is not under vss TopMetal2: Activ \(1/0\) at x 10\.00 y 1\.00 \(um\), up to x 11\.00 y 2\.00} $output] \
+        [regexp {MIM top plate on hold} $output]
+} -result {1 1 0}
+
+test hold-floating-shield {TopMetal2 with no via to vss shields nothing} -body {
+    lassign [rule hold_shield $floating] status output
+    list $status [regexp {MIM top plate on hold is not under} $output] [regexp {diffusion on hold is not under} $output]
+} -result {1 1 1}
+
+test hold-no-vss {a hold capacitor without a vss label fails} -body {
+    lassign [rule hold_shield $no_vss] status output
+    list $status [regexp {no vss label} $output]
 } -result {1 1}
+
+test hold-no-label {a capacitor on vss whose top plate has no label fails} -body {
+    lassign [rule hold_shield $no_label] status output
+    list $status [regexp {top plate on no labelled net, so it cannot be told from hold} $output]
+} -result {1 1}
+
+test hold-none {a layout without a hold net passes} -body {
+    lassign [rule hold_shield $clean] status output
+    list $status [regexp {no hold label} $output]
+} -result {0 1}
+
+test missing {a missing layout fails every rule} -body {
+    set missing [file join $work no_such_cell.gds]
+    list [lindex [rule latchup $missing] 0] [lindex [rule wide_metal $missing] 0] [lindex [rule hold_shield $missing] 0]
+} -result {2 2 2}
+
+test garbled {an unreadable layout fails every rule} -body {
+    list [expr {[lindex [rule latchup $garbled] 0] != 0}] [expr {[lindex [rule wide_metal $garbled] 0] != 0}] \
+        [expr {[lindex [rule hold_shield $garbled] 0] != 0}]
+} -result {1 1 1}
 
 cleanupTests
