@@ -259,7 +259,7 @@ foreach k {0 1 2} {
 # between shields them, so the metal3 covers the gates as far as sink_mid allows.
 rect metal3 2.3 [expr {$hold_pad - 0.15}] 58.8 12.1
 rect metal3 2.3 7.95 [expr {$sink_mid - 0.41}] 12.1
-rect metal2 2.3 [expr {$hold_pad + 0.75}] 59.0 11.9
+rect metal2 2.3 [expr {$hold_pad + 1.4}] 59.0 11.9
 foreach x {10.0 30.0} {
     stack 1 3 $x 11.85
 }
