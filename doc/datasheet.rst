@@ -217,12 +217,12 @@ column ADC samples col.
      - source
    * - minimum rst width
      - 260 clocks (13 us)
-     - the sample settles within 0.05 nA 11.5 to 11.9 us after a 10 uA frame
-       (sample bench, ``make budget``, extracted core)
+     - the sample settles within 0.05 nA 11.6 to 11.9 us after a 10 uA frame
+       (sample bench, ``signoff sim signoff/channel.toml sample``, extracted core)
    * - first rst after power-up
      - 600 clocks (30 us)
-     - the bias and the first sample settle 24.4 to 25.9 us after a 1 us supply ramp
-       (sample bench, ``make budget``)
+     - the bias and the first sample settle 24.5 to 26.0 us after a 1 us supply ramp
+       (sample bench, ``signoff sim signoff/channel.toml sample``)
    * - az
      - the whole of rst
      - set by the logic
@@ -368,6 +368,78 @@ common centroid with dummies at both ends.
 
 The areas and checks are from ``signoff run signoff/core.toml``. pd_reset and
 mode_switch are not drawn.
+
+Hold node shield
+~~~~~~~~~~~~~~~~
+
+A TopMetal2 plate on vss covers the hold capacitor CH and the corner of the sample
+switches in the mirror, from x 36.5 to 61.35 um and y 7.0 to 34.5 um of the cell. It
+is fed from CH's bottom plate through a TopMetal1 pad left of CH. The plate keeps
+lines that an array routes over the channel off the hold node, and it keeps light off
+every diffusion on hold (the hold strips of MSW, MSD and MPC). The same area is a
+keep-out for the array. No TopMetal2 may be routed over it, other TopMetal2 must keep
+the kit's spacing to the plate, and metal fill is blocked there (NoMetFiller, 160/0,
+drawn over the plate).
+
+Below the plate, vss stands between hold and the lines that pass it on the lower
+metals: metal3 over the held half's gate bar and gates, metal2 beside the bar, a
+metal2 strip and a metal1 wall between w and hold at the switches, a metal4 wall
+between w's riser and the hold via stack, and metal5 around the hold via island. The
+project's own rule script rules/hold_shield.drc, run by ``make rules`` on every drawn
+block, traces hold and vss from the layout's labels and fails for any MIM top plate or
+diffusion on hold that is not under TopMetal2 on vss. The planted fault
+tests/faults/dropped_hold_shield.patch removes the plate, and ``make rules`` then
+fails.
+
+The wiring capacitance onto hold in the extracted mirror is listed below for the lines
+that move after the sample opens, and for the sample's own controls. The figures are
+from ``signoff extract signoff/core.toml mirror`` (build/extracted/mirror.spice, the
+netlist that the benches simulate), and a plain Magic extraction of
+build/layout/mirror.gds with coupling capacitance gives the same values. The lines
+late and edge belong to the mode switch, which is not drawn, so their capacitance
+onto hold is not known yet.
+
+.. list-table::
+   :header-rows: 1
+
+   * - line
+     - moves
+     - capacitance onto hold
+   * - w
+     - with the column, once the column switch closes
+     - 0.025 fF
+   * - col
+     - with the column
+     - 0.009 fF
+   * - connect
+     - when the column switch closes
+     - 0.004 fF
+   * - connect_b
+     - when the column switch closes
+     - 0.0015 fF
+   * - cas_gate (reg)
+     - at the end of az and at the comparator edge
+     - 0.006 fF
+   * - sample
+     - as the sample opens
+     - 0.019 fF
+   * - sample_b
+     - as the sample opens
+     - 0.080 fF
+   * - charge
+     - at the pre-charge only
+     - 0.012 fF
+   * - vss
+     - never
+     - 43.5 fF
+
+The 8 nA reading falls by 0.191 nA at tt, 0.217 nA at ss_cold and 0.209 nA at
+ff_hot from a 0.5 V to a 2.5 V column (direct bench, ``signoff sim
+signoff/channel.toml direct --corner CORNER --at vcol=0.5`` and ``--at vcol=2.5``),
+against 0.445 nA at tt before the shield, when w had 0.243 fF onto hold. About
+0.03 nA of the remaining fall comes from w's wiring capacitance and the rest from the
+devices themselves, as the design failure note "Column dependence left after the w
+shield" shows.
 
 Real-number model
 -----------------

@@ -146,8 +146,8 @@ into 0.5 nA.
    * - sample: settling in az, and z against x between az and read
      - 0.1 nA
      - 0.1 %
-     - The hold node is within 0.1 mV (0.05 nA) of its final value 11.5 us
-       after the start of az at tt, 11.6 us at ss_cold and 11.9 us at ff_hot,
+     - The hold node is within 0.1 mV (0.05 nA) of its final value 11.6 us
+       after the start of az at tt and ss_cold and 11.9 us at ff_hot,
        after a 10 uA frame (sample bench), inside the 13 us of the 260-clock
        az.
    * - settling at the reading (edge to strobe)

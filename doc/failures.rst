@@ -298,3 +298,33 @@ and in the model's testbench. At ff_hot the slipped channel then gives no edge f
 50 nA, reads those frames as dark, and model_agreement reads 1249 of its bound there,
 243 at tt and 259 at ss_cold (faults check of the clean-clone ``.ci/run`` of
 64b9604).
+
+Column dependence left after the w shield
+-----------------------------------------
+The first drawing had 0.243 fF of wiring capacitance from w to hold, and the 8 nA
+reading fell by 0.445 nA from a 0.5 V to a 2.5 V column at tt (direct bench). The
+switch strips carried the generator's via1 and a metal2 rail each, which put w's
+metal2 0.63 um from hold's. Without them w's capacitance was 0.169 fF, and a metal5
+ring around the hold via island with a longer metal4 wall brought it only to
+0.146 fF (``signoff extract signoff/core.toml mirror`` after each change). Copies of
+the GDS with w cut into pieces showed where the rest came from. Magic's extraction
+couples a line to the held half's five 10 um gates and their bar, all of them hold,
+across several um wherever no plane between them carries a shield, and it couples a
+line that lies under CH's bottom plate but outside the MIM to the top plate (a test
+layout with a plain TopMetal1 plate in place of the MIM showed none). The further
+steps were vss metal3 over the held half's gates (0.090 fF), w's riser landing on
+MCS's drain strip 2 um below the bar (0.079 fF), a vss metal2 strip under the bar
+with a metal1 wall between the w and hold strips (0.043 fF), vss metal2 beside the
+bar on its other side (0.026 fF), and the TopMetal2 plate (0.025 fF).
+
+With 0.025 fF the reading still falls by 0.191 nA at tt, 0.217 nA at ss_cold and
+0.209 nA at ff_hot (``signoff sim signoff/channel.toml direct --corner CORNER --at
+vcol=0.5`` and ``--at vcol=2.5``), against an aim of 0.1 nA. Copies of the tt deck at
+8 and 20 nA, run by hand with ngspice, place the rest. Without w's 0.025 fF the fall
+is 0.162 nA. With the sink cascode MCS also made 16 um by 2 um instead of 4 um by
+0.5 um, so that sink_mid follows the column by 2 mV per volt instead of 15, the fall
+is 0.107 nA, and hold still sits 0.12 mV higher at the read with the column at 2.5 V
+(0.20 mV as drawn). So about 0.05 nA follows sink_mid, and the remaining 0.1 nA
+lies in the devices, most likely in the sample switch's own capacitance between w
+and hold, which no wiring shield reaches. A stiffer sink cascode is a change of the
+circuit and was not made.

@@ -123,12 +123,19 @@ of M1.b, so the script contacts these three gates further out.
 The hold node runs from the switches along the held half's gate bar and up to the
 top plate of CH (18.5 um by 18.5 um), whose bottom plate is on vss. CH is placed in
 the corner above the switches, and its right edge is in line with the nbias route, so
-the sink rows and the pair's well set the cell's outline. A vss metal3 strip covers
-the gate bar, a vss metal4 wall stands between w and the hold via stack, and the
-bottom plate is carried on over col and connect. The control lines leave the switches
-downwards, away from hold. In the extracted netlist the wiring capacitance onto hold
-is 0.24 fF from w and under 0.1 fF from each of col, connect, sample, sample_b and
-charge.
+the sink rows and the pair's well set the cell's outline. A TopMetal2 plate on vss,
+fed from the bottom plate through a TopMetal1 pad left of CH, covers CH and the
+switches, so that neither lines of an array nor light reach hold, and metal fill is
+blocked under it. Below it, vss metal3 covers the gate bar and the held half's gates,
+vss metal2 runs beside the bar, a metal2 strip and a metal1 wall stand between w and
+hold at the switches, a vss metal4 wall stands between w's riser and the hold via
+stack, and vss metal5 surrounds the hold via island. The switch strips carry no via1,
+and w's riser lands on MCS's drain strip 2 um below the bar. The bottom plate is
+carried on over col and connect. The control lines leave the switches downwards,
+away from hold. In the extracted netlist the wiring capacitance onto hold is 0.025 fF
+from w (0.24 fF before the shield) and under 0.1 fF from each of col, connect,
+connect_b, reg, sample, sample_b and charge (`signoff extract signoff/core.toml
+mirror`).
 
 ![amplifier (left), FVF (middle) and mirror (right)](doc/core_layout.png)
 
@@ -176,10 +183,13 @@ dropped-tie fault).
 Two of the kit's rules are also measured by the project's own KLayout DRC scripts
 (rules/), run by `make rules` on every drawn block: LU.b (every part of an N+ area
 outside an nwell within 20 um of a substrate tie) and the space beside wide metal
-(M1.e, M1.f, Mn.e, Mn.f, TM2.bR). Each prints the rule, the layer and the place in um,
-and exits non-zero on a violation or an unreadable layout. The planted fault
-tests/faults/dropped_substrate_tie.patch removes the FVF's middle substrate tie, which
-leaves the ncas stack more than 20 um from any tie. `make layout-png` redraws the
+(M1.e, M1.f, Mn.e, Mn.f, TM2.bR). A third script checks the project's own shield
+rule: every MIM top plate and every diffusion on hold lies under TopMetal2 on vss,
+with hold and vss traced from the layout's labels. Each prints the rule, the layer
+and the place in um, and exits non-zero on a violation or an unreadable layout. The
+planted fault tests/faults/dropped_substrate_tie.patch removes the FVF's middle
+substrate tie, which leaves the ncas stack more than 20 um from any tie, and
+tests/faults/dropped_hold_shield.patch removes the mirror's TopMetal2 plate. `make layout-png` redraws the
 picture above.
 
 ## Ports
@@ -227,8 +237,8 @@ residue is the only offset left.
 
 | timing | minimum | set by |
 | --- | --- | --- |
-| rst width (N_az) | 260 clocks (13 us) | the sample settles within 0.05 nA (0.1 mV on the hold node) 11.5 to 11.9 us after a 10 uA frame at tt, ss_cold and ff_hot (sample bench, `make budget`, column at 1.5 V) |
-| first rst after power-up | 600 clocks (30 us) | the bias and the first sample settle 24.4 to 25.9 us after a 1 us supply ramp (sample bench, `make budget`) |
+| rst width (N_az) | 260 clocks (13 us) | the sample settles within 0.05 nA (0.1 mV on the hold node) 11.6 to 11.9 us after a 10 uA frame at tt, ss_cold and ff_hot (sample bench, `signoff sim signoff/channel.toml sample`, column at 1.5 V) |
+| first rst after power-up | 600 clocks (30 us) | the bias and the first sample settle 24.5 to 26.0 us after a 1 us supply ramp (sample bench, `signoff sim signoff/channel.toml sample`) |
 | edge to strobe, direct reading | 10 us (200 clocks) | the column is within 0.1 nA of its final value 8.6 us after the edge at worst (settling bench, `make budget`, ff_hot) |
 | threshold count | 90 | every channel frame outside 8 to 30 nA counts at least 43 clocks away from it (channel bench, every corner) |
 
