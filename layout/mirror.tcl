@@ -217,7 +217,7 @@ vwire metal3 $sink_mid 3.0 9.0
 set switch [mos MSW nmos 58.6 9.2 0.3 0.45 none 3 {viasrc 0 viadrn 0}]
 
 # w: MCS drain to the sample switch
-# The riser from M4 lands on the drain strip 2 um below the hold bar, to keep its
+# The riser from above lands on the drain strip 2 um below the hold bar, to keep its
 # via stack away from the bar.
 set w_riser [dict get $mcs gate]
 set w_track [dict get $switch centre]
