@@ -169,13 +169,13 @@ and sample rises until the end of az, when sample falls and connect rises again.
 14 us after the step. Charge and connect are driven at vdd level. Sample and sample_b
 are driven at vsw, which the bench builds from the same PMOS stack and NMOS diodes as
 the mode switches (1.65 V at tt, 1.75 V at ss_cold, 1.51 V at ff_hot). The dark
-column current between connect and the step is -0.31 nA at tt, -0.29 nA at ss_cold
-and -0.36 nA at ff_hot, against -0.17, -0.16 and -0.26 nA on the schematic. With the
-0.24 fF from w to hold taken out of a copy of the extracted netlist (run by hand
-with ngspice), the tt figure is -0.20 nA, so most of the difference is w's step at
-connect coupling onto the 0.5 pF hold node. The dark column current figures come
-from single runs of the bench with `signoff sim signoff/core.toml core_mirror
---corner tt,ss_cold,ff_hot`, on the extracted netlist and with --schematic. The row
+column current between connect and the step is -0.19 nA at tt, -0.18 nA at ss_cold
+and -0.22 nA at ff_hot, against -0.17, -0.16 and -0.26 nA on the schematic. Before
+the hold shield it was -0.31, -0.29 and -0.36 nA, most of the difference being w's
+step at connect coupling through 0.24 fF onto the 0.5 pF hold node. The dark column
+current figures come from single runs of the bench with `signoff sim
+signoff/core.toml core_mirror --corner tt,ss_cold,ff_hot`, on the extracted netlist
+and with --schematic. The row
 figures in the table are those of the `signoff run signoff/core.toml` that `.ci/run`
 ran from a clean clone (SIGNOFF PASS: drc, lvs, pex, the three rows and the
 dropped-tie fault).
