@@ -522,11 +522,25 @@ Real-number model
 model/channel_model.sv models the channel with real values for chip simulations.
 After rst falls, pd starts from vrst - vinj and falls at (Iph + ileak) / cint. The
 edge rises td after pd crosses vref + offset, and the mode latch holds it until rst.
-In direct mode the column current settles from the sample's residue to
-gain x Iph + residue with the time constant tau_col. While az is high the column
-switch is open and col carries nothing. The ramp is solved for its crossing at
-every change of iph or rst, so pd costs no events between changes, and the column
-is stepped at 50 ns only while it settles.
+While az is high the column switch is open and col carries nothing. Between az and
+the edge the column carries the sample's residue, and after the edge it settles to
+gain x Iph + residue. Gain and residue are linear in the column voltage between
+their values at 0.5 and 2.5 V, and held at those values outside.
+
+The column settles as the channel's transistors do after their own edge. The
+handover first drives the column with a pulse of about 20 uA for about 1.1 us (0.2 to
+1 us at ss_cold), until x has recovered. The model carries the pulse's measured
+charge over its measured length. The column then approaches its final value with a
+fast tail, whose time constant goes as 1 / (Ibias + Iph) (0.15 to 0.18 us at 8 nA),
+and a slow tail of about 2.1 us whose size falls as a power of Iph (about 2.2 nA
+at 8 nA, 0.45 nA at 3 uA). The pulse length and charge and the slow tail's time
+constant are interpolated in log(Iph) between 8 nA and 3 uA, and held outside that
+span. The fast tail is held at its measured size for its first 0.3 us, because
+traced back to the pulse's end at a bright input it would grow without bound.
+
+The ramp is solved for its crossing at every change of iph or rst, so pd costs no
+events between changes. The column is stepped at 10 ns only while its tails exceed
+0.1 pA.
 
 .. list-table::
    :header-rows: 1
@@ -537,6 +551,9 @@ is stepped at 50 ns only while it settles.
    * - iph
      - real, A
      - photocurrent out of pd
+   * - vcol
+     - real, V
+     - column voltage, held by the column ADC's input
    * - rst
      - logic
      - the logic's rst_pd
