@@ -42,7 +42,7 @@ lowend: all
 	tclsh scripts/bench_post.tcl spread build/signoff/channel.sim.lowend/spec/lowend/*/run.log
 
 # cpu time of each bench's nominal runs at typical, signoff's own start included
-BENCHES := pwm pwm_dim direct channel startup hold mirror loop fvf dark lowend pwm_spread model
+BENCHES := pwm pwm_dim direct channel startup hold mirror loop fvf dark lowend pwm_spread model sample_order
 NOCORNER := logic flow
 cputime: all
 	@mkdir -p build/cputime

@@ -672,7 +672,11 @@ K = 4 clocks; both are defined from the first clock with rst high.
 The self-checking bench around the model (``logic`` bench, scripts/logic_bench.tcl)
 runs dim, handover and bright frames with each corner's parameters, a strobe before
 any edge, saturated frames of 2^19 counts, a 10 uA frame followed by a dim one at the
-minimum rst width, az and rst_pd at power-up and the threshold pin moved. It runs
+minimum rst width, az and rst_pd at power-up and the threshold pin moved. The model
+keeps no analog state from one frame to the next, so the dim frame after the bright
+one checks the counter's restart only. What a bright frame leaves in the channel (the
+kick on vrst and the sample's settling) is run on the transistors by the channel and
+sample benches. It runs
 219 checks over the three parameter sets with no failure, and its reset test finds
 no output unknown after reset (``tclsh scripts/logic_bench.tcl``).
 

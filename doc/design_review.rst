@@ -228,11 +228,152 @@ unless another run is named.
        resets after every frame: 27.0 mV at tt (after 3.5 nA), 25.0 mV at
        ss_cold (after 10 uA) and 47.7 mV at ff_hot (after 33 nA), from
        ``signoff sim signoff/channel.toml channel`` at revision dae48ad. After
-       the 10 uA frame it is 22 mV at tt, 25 mV at ss_cold and 41 mV at ff_hot,
-       the charge of pd taken back from x's level through the reset switch.
+       the 10 uA frame it is 22 mV at tt, 25 mV at ss_cold and 41 mV at ff_hot.
+       After the dark frame, where no edge has fired, it is still 15.4 mV at tt,
+       so not all of the kick comes from a reset in direct mode.
 
 Checked and found sound by the first review: the signal polarity of the direct
 loop, the threshold count between T(30 nA) and T(8 nA) with margin, the 19-bit
 counter against 5 pA at 70 C, the dark power, the reset charge injection spread,
 pd leakage at 70 C, no false crossing in a dark frame, and a clean latch clear on
 a reset in direct mode.
+
+The drawn core, the model and the logic
+---------------------------------------
+
+The drawn core, the model, the logic and the benches were reviewed with simulations
+at corners and column levels that no locked row uses, and the plan's layout section
+was read once more with the repairs. Figures are from the signoff run of the
+clean-clone ``.ci/run`` of @REV@ unless another run is named. F1 and F2 concern the
+floorplan of a column of channels and are left to that drawing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - E1
+     - Model agreement judged with the column at 1.5 V only: at ss_cold with the
+       column at 0.5 V the model read 12 nA 1.16 of the bound away.
+     - high
+     - The model takes the column voltage. Gain and residue are measured by the
+       direct-path bench with the column at 0.5 and at 2.5 V at each corner, and
+       interpolated between.
+     - row model_agreement, judged at 12 nA to 10 uA with the column at both
+       ends: @MA_TT@ at tt, @MA_SS@ at ss_cold, @MA_FF@ at ff_hot.
+   * - E2
+     - The planted wiring slip never fires at ff_hot, and the benches stopped with
+       an error instead of a value.
+     - high
+     - A frame with no edge is a dark record (2^19 - 1, direct low) in every deck
+       and in the model's testbench, read by value. The fit leaves dark records
+       out.
+     - fault wiring_slip, model_agreement by value at every corner: @SLIP_TT@ at
+       tt, @SLIP_SS@ at ss_cold, @SLIP_FF@ at ff_hot.
+   * - E3
+     - The model's column time constant was timed from a bench's own input ramp,
+       so the model settled in under 1 us and the channel in about 8 us.
+     - high
+     - The settling bench for the model times the column from the channel's own
+       edge: a pulse while x recovers, then a fast tail scaled as 1 / (Ibias +
+       Iph) and a slow tail of about 2.1 us. The model bench reads the column
+       1.9 to 2 us after the edge as well as at the strobe.
+     - own row model_early: @ME_TT@ at tt, @ME_SS@ at ss_cold, @ME_FF@ at
+       ff_hot. Three attempts are in the design failures (Model's column early
+       in the handover's tail).
+   * - E4
+     - The logic bench's dim frame after a 10 uA frame cannot fail for an analog
+       reason, because the model keeps no state between frames.
+     - medium
+     - The check is named counter_restart_after_bright and tests the counter's
+       restart. The channel and sample benches run what a bright frame leaves on
+       transistors.
+     - logic bench, 0 failures of 219 checks; channel bench, 3.5 nA frame after
+       the 10 uA frame at the minimum rst width, rows mode_flag and function.
+   * - E5
+     - CH's top plate lay open to TopMetal2 lines above it, and hold's switch
+       diffusion to light.
+     - high
+     - A vss TopMetal2 plate over CH and every hold diffusion, fed from the
+       bottom plate, with fill blocked. The own rule script rules/hold_shield.drc
+       flags a MIM top plate or diffusion on hold without vss TopMetal2 above it.
+     - ``make rules`` on every drawn block; fault dropped_hold_shield caught by it
+       (core configuration); own row hold on the shielded extraction: @HOLD_TT@
+       at tt, @HOLD_SS@ at ss_cold, @HOLD_FF@ at ff_hot.
+   * - E6
+     - Loosely packed cells: devices fill 25 to 61 % of the blocks.
+     - medium
+     - Not made in this revision. The compaction (MIM capacitors over devices,
+       the resistor folded) belongs to the drawing of the whole channel, and
+       must take F3 with it.
+     - areas in the datasheet's drawn-block table.
+   * - E7
+     - The 8 nA reading fell 0.41 to 0.44 nA from a 0.5 V to a 2.5 V column,
+       through 0.24 fF between w and hold.
+     - medium
+     - w walled off from hold by vss metal on every layer it passes (0.025 fF
+       left). The direct bench prints the shift at every corner, and the low end
+       under mismatch also runs at ff_hot with the column at 2.5 V.
+     - direct bench, column_shift_na: @SHIFT_TT@ nA at tt, @SHIFT_SS@ nA at
+       ss_cold, @SHIFT_FF@ nA at ff_hot, against an aim of 0.1 nA (open item
+       column_shift_8n); own row direct_mismatch_hot: @DMH@.
+   * - E8
+     - At az's fall the sample switch opened before the amplifier left
+       regulation by gate depth alone (1.4 to 1.9 ns).
+     - medium
+     - The pull-up that releases the slow and late chain is gated from the
+       sample line itself, so the release cannot start while sample is high.
+     - own row sample_order (az phases after a supply ramp and after a 10 uA
+       frame): the fall margin is @SOF_TT@, @SOF_SS@ and @SOF_FF@ ns at tt,
+       ss_cold and ff_hot.
+   * - E9
+     - At az's rise the pre-charge and sample switches overlapped by 1.7 to
+       3.0 ns, and by up to 53 ns after a supply ramp.
+     - low
+     - charge is a third input of the sample gate, through a weak PMOS so that
+       the gate switches only once charge is below the hold level.
+     - own row sample_order, rise margin @SOR_TT@, @SOR_SS@ and @SOR_FF@ ns;
+       fault sample_gate_without_charge, caught by sample_order at every corner.
+   * - E10
+     - The vrst kick after a dim direct frame is larger than after the 10 uA
+       frame that the documents quoted.
+     - low
+     - The channel bench watches vrst at the reset after every frame and prints
+       the largest kick with its frame.
+     - channel bench, vrst_kick_mv: @KICK_TT@ at tt, @KICK_SS@ at ss_cold,
+       @KICK_FF@ at ff_hot.
+   * - E11
+     - A clean-clone CI took 41 minutes on 8 cores.
+     - high
+     - PWM and direct decks stop at the edge or after their read, coarse steps
+       before the release, the channel and model decks side by side, the longest
+       rows first.
+     - README, CI time: @CI_WALL@ on 8 cores.
+   * - F3
+     - A vss Metal4 screen under the Miller capacitor would load out with about
+       78 fF in comparator mode and slow the comparator.
+     - medium
+     - No screen was drawn under the Miller capacitor. The compaction that
+       proposed it is not made (E6).
+     - core row amp_delay on the extracted amplifier: @AMPDELAY@.
+   * - F4
+     - Lines on lower metals that move after the sample opens can pass hold.
+     - medium
+     - vss walls and plates around hold in the mirror. The extracted capacitance
+       to hold of the mirror's own lines is stated in the datasheet. late and
+       edge are made in the mode switch, which is not drawn yet, so their
+       placement beside the sampler and their capacitance to hold come with the
+       channel's drawing.
+     - datasheet, Hold node shield.
+   * - F5
+     - Judging the locked model agreement at an early read would fail it for a
+       time the datasheet does not allow.
+     - medium
+     - model_agreement is judged at the stated minimum edge-to-strobe time at
+       both column ends. The early read is the own row model_early with the same
+       bound.
+     - rows model_agreement and model_early (E1, E3).
