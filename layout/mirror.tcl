@@ -203,40 +203,27 @@ rect metal2 1.15 $nbias_pad $bar_right [expr {$nbias_pad + 0.5}]
 set nbias_y [expr {$nbias_pad + 0.25}]
 set hold_y [expr {$hold_pad + 0.25}]
 
-# sink cascode MCS in its own row below the bottom tie, gate pads below, its last
-# strip under the sink's: sink_mid on strips 0, 2 and 4, w on 1 and 3
-set bottom_edge -6.0
+# sink cascode MCS, gate pad below, beside the fixed half
+set mcs [mos MCS nmos 56.9 3.0 4 0.5 bottom]
 set sink_mid [strip $mbf 5]
-set mcs_x [expr {$sink_mid - 4 * (2 + 0.38) + 2 / 2.0 + 0.19}]
-set mcs [mos MCS nmos $mcs_x -3.0 4 2 bottom 4]
-set mcs_y [dict get $mcs centre]
-foreach k {0 2 4} {
-    strip_via [strip $mcs $k] $mcs_y
-}
-hwire metal3 [strip $mcs 0] $sink_mid $mcs_y
+rect metal1 [expr {$sink_mid - 0.15}] 2.7 [expr {[dict get $mcs left] + 0.15}] 3.3
 strip_via $sink_mid 3.0
 strip_via $sink_mid 9.0
-vwire metal3 $sink_mid $mcs_y 9.0
+vwire metal3 $sink_mid 3.0 9.0
 
 # sample switch MSW, its dummy MSD and the pre-charge switch MPC in one diffusion:
 # w, sample, hold, sample_b, hold, charge, nbias
 # The strips get no via1, so no metal2 of w stands beside metal2 of hold.
 set switch [mos MSW nmos 58.6 9.2 0.3 0.45 none 3 {viasrc 0 viadrn 0}]
 
-# w: MCS drains up beside the sink to the sample switch
-# The riser from above lands on this run 2 um below the hold bar, to keep its via
-# stack away from the bar.
-set w_riser 56.9
-set w_x 57.34
+# w: MCS drain to the sample switch
+# The riser from above lands on the drain strip 2 um below the hold bar, to keep its
+# via stack away from the bar.
+set w_riser [dict get $mcs gate]
 set w_track [dict get $switch centre]
 set w_landing 7.9
-set w_bar -0.55
-foreach k {1 3} {
-    exit_strip $mcs $k $w_bar
-}
-hwire metal1 [strip $mcs 1] $w_x $w_bar
-vwire metal1 $w_x $w_bar $w_track
-hwire metal1 $w_x [strip $switch 0] $w_track
+exit_strip $mcs 1 [expr {$w_track + 0.15}]
+hwire metal1 [strip $mcs 1] [strip $switch 0] $w_track
 
 # hold: both inner strips, the held half's gate bar, then up to the capacitor
 set hold_x [gate $switch 1]
@@ -263,7 +250,7 @@ via 2 53.5 $nbias_y
 foreach k {0 1 2} {
     gate_contact $switch $k
     set x [gate $switch $k]
-    rect metal2 [expr {$x - 0.1}] $bottom_edge [expr {$x + 0.1}] [dict get $switch pad]
+    rect metal2 [expr {$x - 0.1}] 0.0 [expr {$x + 0.1}] [dict get $switch pad]
 }
 
 # vss shields round the hold bar, tied down to the top substrate tie: metal3 over the
@@ -437,7 +424,7 @@ via 3 $msn_w $w_y
 hwire metal4 $msn_w $w_riser $w_y
 vwire metal4 $w_riser $w_y $w_landing
 stack 1 4 $w_riser $w_landing
-hwire metal1 $w_riser $w_x $w_landing
+hwire metal1 $w_riser [strip $mcs 1] $w_landing
 
 # col: out at the top edge
 vwire metal3 $msn_col [expr {[dict get $msp low] + 0.3}] $well_y2
@@ -490,15 +477,13 @@ hwire metal3 $mb_y $y_riser 13.2
 # nbias: fixed half's gate bar round the left end to MKN
 set nbias_riser 1.3
 stack 2 4 $nbias_riser $nbias_y
-vwire metal4 $nbias_riser $bottom_edge [dict get $mkn pad]
+vwire metal4 $nbias_riser 0.0 [dict get $mkn pad]
 hwire metal4 $nbias_riser 3.0 [dict get $mkn pad]
 stack 2 4 3.0 [dict get $mkn pad]
 
-# ncas: MCS gate bar, out at the bottom edge
-set mcs_pad [dict get $mcs pad]
-rect metal2 [expr {[gate $mcs 0] - [dict get $mcs padhalf]}] [expr {$mcs_pad - 0.5}] [expr {[gate $mcs 3] + [dict get $mcs padhalf]}] $mcs_pad
-set ncas_x [gate $mcs 0]
-rect metal2 [expr {$ncas_x - 0.15}] $bottom_edge [expr {$ncas_x + 0.15}] $mcs_pad
+# ncas: MCS gate, out at the bottom edge
+set ncas_x [dict get $mcs gate]
+rect metal2 [expr {$ncas_x - 0.15}] 0.0 [expr {$ncas_x + 0.15}] [dict get $mcs pad]
 
 # ports, in the order of the schematic
 pin x metal4 $x_riser 50.8 1
@@ -506,12 +491,11 @@ pin y metal3 $y_riser 50.8 2
 pin z metal4 $z_riser 50.8 3
 pin reg metal3 $reg_x 50.8 4
 pin col metal3 $msn_col 50.8 5
-set pin_y [expr {$bottom_edge + 0.2}]
-pin nbias metal4 $nbias_riser $pin_y 6
-pin ncas metal2 $ncas_x $pin_y 7
-pin sample metal2 [gate $switch 0] $pin_y 8
-pin sample_b metal2 [gate $switch 1] $pin_y 9
-pin charge metal2 [gate $switch 2] $pin_y 10
+pin nbias metal4 $nbias_riser 0.2 6
+pin ncas metal2 $ncas_x 0.2 7
+pin sample metal2 [gate $switch 0] 0.2 8
+pin sample_b metal2 [gate $switch 1] 0.2 9
+pin charge metal2 [gate $switch 2] 0.2 10
 pin connect metal3 38.1 50.8 11
 pin connect_b metal2 35.9 50.8 12
 pin vdd metal1 10.0 [expr {$well_y2 - 0.9}] 13

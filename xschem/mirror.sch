@@ -48,12 +48,12 @@ C {devices/lab_pin.sym} -20 -160 0 0 {name=l18 sig_type=std_logic lab=connect_b}
 C {devices/lab_pin.sym} 20 -130 0 1 {name=l19 sig_type=std_logic lab=w}
 C {devices/lab_pin.sym} 20 -160 0 1 {name=l20 sig_type=std_logic lab=vdd}
 T {column switch pmos, under 30 mV at 10 uA and vcol 2.5 V} 70 -170 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=MCS l=2u w=16u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=MCS l=0.5u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=l21 sig_type=std_logic lab=w}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l22 sig_type=std_logic lab=ncas}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l23 sig_type=std_logic lab=sink_mid}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l24 sig_type=std_logic lab=vss}
-T {W/L of the fvf sink cascode at four times its L, so sink_mid hardly follows the column} 70 -10 0 0 0.2 0.2 {}
+T {same as the fvf sink cascode} 70 -10 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 160 0 0 {name=MBF l=10u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 130 0 1 {name=l25 sig_type=std_logic lab=sink_mid}
 C {devices/lab_pin.sym} -20 160 0 0 {name=l26 sig_type=std_logic lab=nbias}
