@@ -382,5 +382,71 @@ is 0.162 nA. With the sink cascode MCS also made 16 um by 2 um instead of 4 um b
 is 0.107 nA, and hold still sits 0.12 mV higher at the read with the column at 2.5 V
 (0.20 mV as drawn). So about 0.05 nA follows sink_mid, and the remaining 0.1 nA
 lies in the devices, most likely in the sample switch's own capacitance between w
-and hold, which no wiring shield reaches. A stiffer sink cascode is a change of the
-circuit and was not made.
+and hold, which no wiring shield reaches. A stiffer sink cascode was tried
+afterwards, as the next section describes, and not kept.
+
+Stiffer sink cascode
+--------------------
+MCS was made 16 um by 2 um in four fingers of 4 um. That keeps the W/L of the FVF's
+sink cascode, so sink_mid stays near its old level, with four times the length for
+the output resistance. It was drawn in its own row below the sink's bottom substrate
+tie, with its last strip under sink_mid's strip, and w ran up the old cascode slot
+to the sample switch. The extracted capacitance from w to hold stayed at 0.025 fF,
+and the mirror's area grew from 3154.6 to 3515.4 um2 (``signoff run
+signoff/core.toml``, which passed with LVS matching).
+
+The fall of the 8 nA reading from a 0.5 V to a 2.5 V column (column_shift_na of
+``signoff sim signoff/channel.toml direct --corner CORNER --at vcol=0.5`` and
+``--at vcol=2.5``) went down by about a quarter.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - fall before
+     - fall after
+     - error over its bound after, 0.5 / 2.5 V
+     - lowest pd after, 0.5 / 2.5 V
+   * - tt
+     - 0.191 nA
+     - 0.140 nA
+     - 0.216 / 0.076
+     - 0.117 / 0.136 V
+   * - ss_cold
+     - 0.218 nA
+     - 0.159 nA
+     - 0.368 / 0.209
+     - 0.102 / 0.121 V
+   * - ff_hot
+     - 0.209 nA
+     - 0.165 nA
+     - 0.042 / 0.133
+     - 0.130 / 0.150 V
+
+The aim of 0.1 nA is missed by 0.040 nA at tt, 0.059 nA at ss_cold and 0.065 nA at
+ff_hot. Copies of the tt deck at 8 nA alone, run directly with ngspice, show why a
+longer cascode cannot close the gap. As drawn, sink_mid moves by 2.0 mV per volt of
+column and hold sits 0.18 mV higher at the read with the column at 2.5 V. With w's
+0.025 fF to hold removed the fall is 0.111 nA, and with MCS at 32 um by 4 um
+(sink_mid 0.8 mV per volt) it is 0.134 nA. About 0.11 nA thus lies in the devices
+between w and hold, which the cascode does not reach.
+
+The hold bench (``signoff sim signoff/channel.toml hold --corner CORNER``) reads
+0.246 at tt, 0.301 at ss_cold and 0.625 at ff_hot (0.237, 0.295 and 0.611 before).
+The mirror bench at tt gives a gain error sigma of 0.71 % (1.04 % before). In the
+sample bench at tt, hold comes within 0.1 mV of its final value 25.72 us after
+power-up and 11.74 us into the az phase after a 10 uA frame (25.78 us and 11.60 us
+before), and it steps by 0.270 mV when the switch opens (0.280 mV before).
+
+In the margins bench (``signoff sim signoff/crossings/channel.toml margins
+--schematic`` at the six corners at 3.0 V) the fixed and held halves keep at least
+82.2 mV and 76.4 mV (ff, 0 C), against 76.3 mV and 71.4 mV (ss, 70 C) before, and
+MCS at least 2110 mV. No other device's margin moved.
+
+The change was not kept, because the direct_mismatch row was then no longer
+measured. The lowend bench under mismatch at tt (``signoff sim signoff/channel.toml
+lowend --corner tt --samples 30 --at lowend=1 --at vcol=0.5,2.5``) gives at most 0.601
+in 58 of its 60 runs, but in two (sample 22 at 0.5 V and sample 16 at 2.5 V) ngspice
+finds no operating point for the 20 nA frame after gmin and source stepping. The
+same draws converge at the other column level. On the previous drawing the bench
+converged in every run tried (samples 1 to 22 at 0.5 V, 1 to 16 at 2.5 V).
