@@ -450,3 +450,18 @@ in 58 of its 60 runs, but in two (sample 22 at 0.5 V and sample 16 at 2.5 V) ngs
 finds no operating point for the 20 nA frame after gmin and source stepping. The
 same draws converge at the other column level. On the previous drawing the bench
 converged in every run tried (samples 1 to 22 at 0.5 V, 1 to 16 at 2.5 V).
+
+Operating point lost after the sample interlock
+-----------------------------------------------
+With charge added to the sample gate, its three series PMOS ran from vdd through the
+column switch's input (connect) and charge's weak 10 um device to the az input. In
+PWM mode connect and az_hv_b are both high, so the two nodes between them floated
+on leakage alone, where the gate had one such node before. In the clean-clone
+``.ci/run`` of e6a53f5 the channel bench's first deck at ss_cold and the model
+bench's pwm and direct decks under the planted wiring slip at tt and ss_cold found
+no operating point (gmin and source stepping failed, then the transient operating
+point stopped with 'timestep too small'). The first deck's initial point, run by hand
+with ngspice, converged with the mode switch as it was before the interlock and
+failed with it after, whichever mirror drawing it took. charge's weak PMOS now sits
+at vdd, so the node below it follows vdd in PWM mode and only one node floats, as
+before; the logic and the devices are unchanged, and that initial point converges.
