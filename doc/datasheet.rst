@@ -247,8 +247,9 @@ capacitor is pre-charged from nbias for about 0.8 us with the column switch stil
 closed, then the column switch opens and the sample switch closes. Charge is an
 input of the gate that drives sample, so the sample switch cannot close while the
 pre-charge switch is on. At az's fall the sample switch opens first. The delayed
-release that ends the regulation and closes the column switch waits until the
-sample line itself is below about 0.7 V, so it cannot start while sample is high.
+release that ends the regulation and closes the column switch starts from a ramp
+node that an NMOS on the sample line itself holds down against a weak pull-up, so it
+cannot start while sample is high.
 
 .. list-table:: Sample ordering, worst of two az phases
    :header-rows: 1

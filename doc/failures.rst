@@ -352,8 +352,8 @@ point instead of a supply ramp, sample passed the hold level only 0.50 ns (ss_co
 the two inverters after the gate. The charge input's PMOS (G3A) is now a weak
 0.3 um by 10 um device and its NMOS (G2C) 1 um, so the gate switches only once
 charge is below 0.60 to 0.73 V, and the margin is at least 15.1 ns. The release at
-az's fall uses the same ratio (K1 against K2) and trips when sample is at 0.63 to
-0.77 V.
+az's fall first used the same kind of ratio, an NMOS on sample (K1) against a weak
+PMOS into an inverter pair, which the next note but one replaced.
 
 Column dependence left after the w shield
 -----------------------------------------
@@ -453,15 +453,25 @@ converged in every run tried (samples 1 to 22 at 0.5 V, 1 to 16 at 2.5 V).
 
 Operating point lost after the sample interlock
 -----------------------------------------------
-With charge added to the sample gate, its three series PMOS ran from vdd through the
-column switch's input (connect) and charge's weak 10 um device to the az input. In
-PWM mode connect and az_hv_b are both high, so the two nodes between them floated
-on leakage alone, where the gate had one such node before. In the clean-clone
-``.ci/run`` of e6a53f5 the channel bench's first deck at ss_cold and the model
-bench's pwm and direct decks under the planted wiring slip at tt and ss_cold found
-no operating point (gmin and source stepping failed, then the transient operating
-point stopped with 'timestep too small'). The first deck's initial point, run by hand
-with ngspice, converged with the mode switch as it was before the interlock and
-failed with it after, whichever mirror drawing it took. charge's weak PMOS now sits
-at vdd, so the node below it follows vdd in PWM mode and only one node floats, as
-before; the logic and the devices are unchanged, and that initial point converges.
+The first interlock at az's fall read sample with an NMOS (K1) against a 0.3 um by
+10 um PMOS pulled up from sample_n, into an inverter pair whose output gated the
+ramp's pull-up D2B, and charge's weak PMOS sat in the middle of the sample gate's
+series stack. In the clean-clone ``.ci/run`` of e6a53f5 the channel bench's first
+deck at ss_cold, and the model bench's pwm and direct decks under the planted wiring
+slip at tt and ss_cold, found no operating point (gmin and source stepping failed,
+then the transient operating point stopped with 'timestep too small, trouble with
+node vrst'). Those decks, run by hand with ngspice, converged with the mode switch as
+it was before the interlock, with either mirror drawing, and with the interlock whose
+D2B was gated by sample_n again, but not with the ratioed pair. Moving charge's weak
+PMOS to vdd alone, so that only one node of the stack floats in PWM mode as before,
+was not enough under the slip.
+
+K1 (4 um) now pulls the ramp node slow down directly while sample is high, D2B is
+gated by sample_n as before and made weak (0.3 um by 2 um), and the pair is gone.
+No node is then set by a ratio in any dc state, and the decks above converge. The
+fall margin in the sample_order bench is 2.9 ns at tt, 3.5 ns at ss_cold and 2.6 ns
+at ff_hot (``signoff sim signoff/channel.toml sample_order``), against 0.5 to 0.8 ns
+with K1 at 2 um and D2B at 1 um, where the pull-up won while sample fell. With D2B at
+0.3 um by 10 um the margin was 11 to 14 ns at tt and ss_cold, but at ff_hot the ramp
+node could not rise in the one clock of az low after the supply ramp, and the first
+pre-charge never came.
