@@ -244,9 +244,13 @@ column ADC samples col.
 While az is high the amplifier regulates the idle mirror as in direct mode, and the
 sampled sink takes M3's idle current on its hold capacitor. At az's rise the hold
 capacitor is pre-charged from nbias for about 0.8 us with the column switch still
-closed, then the column switch opens and the sample switch closes. Charge is an
-input of the gate that drives sample, so the sample switch cannot close while the
-pre-charge switch is on. At az's fall the sample switch opens first. The delayed
+closed, then the column switch opens and the sample switch closes. The pre-charge
+ends when the delayed az (late) rises, and the gate that ends it is sized so that
+charge falls below the hold level before the sample gate, which closes the sample
+switch once the column switch has opened, has switched; this order rests on timing, not
+on an interlock (the design review asked for charge as an input of the sample gate,
+which cost the operating point in mismatch runs: see the design failures, operating
+point lost after the sample interlock). At az's fall the sample switch opens first. The delayed
 release that ends the regulation and closes the column switch starts from a ramp
 node that an NMOS on the sample line itself holds down against a weak pull-up, so it
 cannot start while sample is high.

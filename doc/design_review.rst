@@ -334,10 +334,14 @@ floorplan of a column of channels and are left to that drawing.
      - At az's rise the pre-charge and sample switches overlapped by 1.7 to
        3.0 ns, and by up to 53 ns after a supply ramp.
      - low
-     - charge is a third input of the sample gate, through a weak PMOS so that
-       the gate switches only once charge is below the hold level.
+     - Not as the review asked: charge as a weak third input of the sample gate
+       cost the operating point in mismatch runs (design failures, operating
+       point lost after the sample interlock). The charge nor's late input is
+       widened instead, so charge is below the hold level before sample rises;
+       the order rests on timing, which the row below checks at every corner.
      - own row sample_order, rise margin @SOR_TT@, @SOR_SS@ and @SOR_FF@ ns;
-       fault sample_gate_without_charge, caught by sample_order at every corner.
+       fault slow_charge_release (that input back at its old width), caught by
+       sample_order at every corner.
    * - E10
      - The vrst kick after a dim direct frame is larger than after the 10 uA
        frame that the documents quoted.

@@ -349,11 +349,14 @@ the three corners, well above the hold level (0.65 to 0.80 V) below which the
 pre-charge switch has no channel. In the bench, then started from the operating
 point instead of a supply ramp, sample passed the hold level only 0.50 ns (ss_cold),
 0.71 ns (tt) and 1.68 ns (ff_hot) after charge did, so the order still rested on
-the two inverters after the gate. The charge input's PMOS (G3A) is now a weak
-0.3 um by 10 um device and its NMOS (G2C) 1 um, so the gate switches only once
-charge is below 0.60 to 0.73 V, and the margin is at least 15.1 ns. The release at
-az's fall first used the same kind of ratio, an NMOS on sample (K1) against a weak
-PMOS into an inverter pair, which the next note but one replaced.
+the two inverters after the gate. A weak charge input (its PMOS G3A 0.3 um by
+10 um, its NMOS G2C 1 um), which switched the gate only once charge was below 0.60 to
+0.73 V, gave a margin of at least 15.1 ns, but cost the operating point in mismatch
+runs, as the note after next describes, and was not kept. The sample gate is again
+the two-input nor of sample_n and az; the order at az's rise is now made by charge
+itself falling fast, as that note says. The release at az's fall first used the
+same kind of ratio, an NMOS on sample (K1) against a weak PMOS into an inverter
+pair, which that note also replaced.
 
 Column dependence left after the w shield
 -----------------------------------------
@@ -468,10 +471,32 @@ was not enough under the slip.
 
 K1 (4 um) now pulls the ramp node slow down directly while sample is high, D2B is
 gated by sample_n as before and made weak (0.3 um by 2 um), and the pair is gone.
-No node is then set by a ratio in any dc state, and the decks above converge. The
-fall margin in the sample_order bench is 2.9 ns at tt, 3.5 ns at ss_cold and 2.6 ns
-at ff_hot (``signoff sim signoff/channel.toml sample_order``), against 0.5 to 0.8 ns
-with K1 at 2 um and D2B at 1 um, where the pull-up won while sample fell. With D2B at
-0.3 um by 10 um the margin was 11 to 14 ns at tt and ss_cold, but at ff_hot the ramp
-node could not rise in the one clock of az low after the supply ramp, and the first
-pre-charge never came.
+With D2B at 0.3 um by 10 um the fall margin was 11 to 14 ns at tt and ss_cold, but
+at ff_hot the ramp node could not rise in the one clock of az low after the supply
+ramp, and the first pre-charge never came; with K1 at 2 um and D2B at 1 um the
+pull-up won while sample fell and the margin was 0.5 to 0.8 ns.
+
+That left charge's weak input in the sample gate. With it, the clean-clone
+``.ci/run`` of 0efe582 was stopped after many runs of the mismatch benches found no
+operating point (mirror, pwm_spread and lowend at tt, sample 5 among them), and the
+direct bench at ss_cold with the column at 0.5 V failed the same way. Each of these
+decks, run by hand with ngspice, converged once the sample gate had no charge input.
+A gate input that only switches below the hold level needs a device ratio, and no
+ratio tried kept both the operating point and the order (sample_order bench, rise
+margin at ff_hot):
+
+1. G3A at 2 um in place of 10 um: -2.2 ns.
+2. G2C at 6 um with G3A 0.5 um by 2 um: -1.67 ns.
+3. G2C at 8 um with G3A 0.4 um by 4 um: -1.43 ns.
+
+The charge input is gone, and the order at az's rise now comes from charge falling
+fast: the charge nor's late input G8 is 2 um instead of 0.5 um, so charge is below
+the hold level before sample_n has fallen through the gate, even on the slow late
+that follows a supply ramp. At 1 um the rise margin was -1.34 ns at ff_hot. This is
+not the fix the design review asked for (charge as a third input of the sample gate);
+it holds the same order by timing, and the sample_order row checks it at every corner.
+With this mode switch the decks above converge, and the sample_order bench
+(``signoff sim signoff/channel.toml sample_order --corner CORNER``) gives a fall
+margin of 3.00 ns at tt, 3.65 ns at ss_cold and 2.69 ns at ff_hot, and a rise margin
+of 8.73, 7.83 and 10.99 ns. The planted fault slow_charge_release puts G8 back to
+0.5 um, and sample_order then reads -1.57, -1.35 and -2.69 ns.
