@@ -217,12 +217,14 @@ column ADC samples col.
      - source
    * - minimum rst width
      - 260 clocks (13 us)
-     - the sample settles within 0.05 nA 11.6 to 11.9 us after a 10 uA frame
-       (sample bench, ``signoff sim signoff/channel.toml sample``, extracted core)
+     - the sample settles within 0.05 nA 11.70 us (tt), 11.74 us (ss_cold) and
+       12.03 us (ff_hot) into the az phase after a 10 uA frame (sample bench,
+       ``signoff sim signoff/channel.toml sample --corner CORNER`` at revision
+       b2b0a36, extracted core)
    * - first rst after power-up
      - 600 clocks (30 us)
-     - the bias and the first sample settle 24.5 to 26.0 us after a 1 us supply ramp
-       (sample bench, ``signoff sim signoff/channel.toml sample``)
+     - the bias and the first sample settle 25.8 us (tt), 26.1 us (ss_cold) and
+       25.5 us (ff_hot) after a 1 us supply ramp (same runs)
    * - az
      - the whole of rst
      - set by the logic
@@ -255,7 +257,7 @@ release that ends the regulation and closes the column switch starts from a ramp
 node that an NMOS on the sample line itself holds down against a weak pull-up, so it
 cannot start while sample is high.
 
-.. list-table:: Sample ordering, worst of two az phases
+.. list-table:: Sample ordering, worst of two az phases (sample_order bench in the signoff run of the clean-clone ``.ci/run`` of b2b0a36)
    :header-rows: 1
 
    * - margin
@@ -263,21 +265,21 @@ cannot start while sample is high.
      - ss_cold
      - ff_hot
    * - az's fall: sample switch off to the end of regulation
-     - 3.72 ns
-     - 4.04 ns
-     - 3.71 ns
+     - 3.00 ns
+     - 3.65 ns
+     - 2.69 ns
    * - az's rise: pre-charge switch off to sample switch on
-     - 17.99 ns
-     - 17.25 ns
-     - 15.07 ns
+     - 8.73 ns
+     - 7.83 ns
+     - 10.99 ns
 
 A switch on the hold node counts as on while its gate is above the hold node's
 voltage, and the regulation as ended at the first 10 % move of late, reg_b or reg.
 One az phase is the first reset after a 1 us supply ramp and the other follows a
-10 uA frame (sample_order bench, extracted core, from
-``signoff sim signoff/channel.toml sample_order --corner tt`` and likewise at
-ss_cold and ff_hot). Most of the rise margin is the slow rise of the sample gate's
-weak pull-up, which costs nothing against a 13 us sample.
+10 uA frame (sample_order bench, extracted core). The rise margin is the time from
+charge's fall through the hold level to sample's rise through it, which the width of
+the charge gate's late input sets (design failures, operating point lost after the
+sample interlock).
 
 Transfer and fit
 ----------------
@@ -317,7 +319,9 @@ The plots are drawn by ``make plots`` from the tables of the ``make sweep`` run 
 revision 2dc069873711 (doc/sweep.rst), on the extracted core at tt, ss_cold and
 ff_hot. The worst PWM error over 20 pA to 30 nA is 1.48 % at ff_hot, and the worst
 direct error is 0.432 of its bound (ff_hot, 20 nA, column at 2.5 V). Below the
-specified range the PWM reading is 2.1 to 3.9 % low at 5 pA.
+specified range the PWM reading is 2.1 to 3.9 % low at 5 pA. The sweep has not been
+run again since; with the mode switch and the fit as they now are, the direct
+bench's five inputs give at most 0.296 of the bound (table of rows above).
 
 Performance
 -----------
@@ -340,9 +344,10 @@ Mismatch
 ~~~~~~~~
 
 The mirror's gain error at 1 uA is 1.04 % sigma over 30 samples (2 % allowed). The
-direct reading at 8, 20 and 30 nA keeps every sample within 0.814 of its bound, and
-the PWM reading at 20 pA, 1 nA and 30 nA within 3.85 % (5 % allowed), in the signoff
-run of the clean-clone ``.ci/run`` of 64b9604. The random
+direct reading at 8, 20 and 30 nA keeps every sample within 0.686 of its bound at tt
+with the column at 0.5 and 2.5 V, and within 0.783 at ff_hot with the column at
+2.5 V, and the PWM reading at 20 pA, 1 nA and 30 nA within 3.85 % (5 % allowed), in
+the signoff run of the clean-clone ``.ci/run`` of b2b0a36. The random
 part of the comparator's offset is 11.9 mV sigma at ff_hot (error budget, threshold
 offset).
 
@@ -352,7 +357,7 @@ Loop margins
 The mirror loop keeps at least 67.6 degrees of phase margin at 30 nA and 10 uA with
 the column at 0.5 and 2.5 V (55 allowed), and the FVF loop at least 67.0 degrees at
 8 nA and 10 uA (45 allowed), both at ff_hot (signoff run of the clean-clone
-``.ci/run`` of 64b9604).
+``.ci/run`` of b2b0a36).
 
 .. image:: sweep_loop_mirror.png
 
@@ -365,7 +370,7 @@ Power
 ~~~~~
 
 The analog supply takes 13.3 uW in the dark at tt (30 uW allowed), photocurrent
-excluded (dark bench in the signoff run of the clean-clone ``.ci/run`` of 64b9604).
+excluded (dark bench in the signoff run of the clean-clone ``.ci/run`` of b2b0a36).
 Of its 4.03 uA the amplifier's tail takes 2.91 uA. The second stage carries 3.63 uA
 only while the amplifier regulates (az and direct mode), because before the edge
 out sits at vss and the sink is idle. These currents are from a copy of the dark
@@ -381,7 +386,7 @@ It prints the largest excursion from the level just before the rise (vrst_kick_m
 and the photocurrent of the frame that preceded it (vrst_kick_after_na). At tt both
 extremes come about 50 ns after the rst rise, at the clock edge that raises rst_pd.
 
-.. list-table:: vrst kick (``signoff sim signoff/channel.toml channel --corner CORNER``, revision dae48ad)
+.. list-table:: vrst kick (channel bench in the signoff run of the clean-clone ``.ci/run`` of b2b0a36)
    :header-rows: 1
 
    * - corner
@@ -390,23 +395,24 @@ extremes come about 50 ns after the rst rise, at the clock edge that raises rst_
      - after the 10 uA frame
      - after the dark frame
    * - tt
-     - 27.0 mV
+     - 26.96 mV
      - 3.5 nA
-     - 22.0 mV
-     - 15.4 mV
+     - 22.00 mV
+     - 15.40 mV
    * - ss_cold
-     - 25.0 mV
+     - 25.07 mV
      - 10 uA
-     - 25.0 mV
-     - 12.5 mV
+     - 25.07 mV
+     - 12.58 mV
    * - ff_hot
-     - 47.7 mV
-     - 33 nA
-     - 41.2 mV
-     - 18.2 mV
+     - 47.75 mV
+     - 3.5 nA
+     - 41.19 mV
+     - 18.17 mV
 
 The frames from 3.5 nA to 1 uA, in which the comparator fired, leave kicks within
-0.7 mV of one another at each corner. Channels that share a vrst line and are reset
+0.7 mV of one another at each corner (26.30 to 26.96 mV at tt, 23.50 to 23.68 mV at
+ss_cold, 47.10 to 47.75 mV at ff_hot). Channels that share a vrst line and are reset
 together add their kicks.
 
 Noise
@@ -578,8 +584,12 @@ events between changes. The column is stepped at 10 ns only while its tails exce
 The parameters are read at time 0 from the file that ``+model_params=FILE`` names,
 one line of name, value and unit each. model/params/tt.txt, ss_cold.txt and
 ff_hot.txt are written by ``make model-params`` from the model bench's block runs.
+Besides those in the table, each file holds the bench levels vrst = 2.7 V and
+vref = 1.5 V, the column ends vcol_low = 0.5 V and vcol_high = 2.5 V at which gain
+and residue are measured, the inputs current_dim = 8 nA and current_bright = 3 uA at
+which the settling is measured, and the sink bias, 100 nA.
 
-.. list-table::
+.. list-table:: Model parameters (model/params, ``make model-params`` at b2b0a36)
    :header-rows: 1
 
    * - parameter
@@ -594,9 +604,9 @@ ff_hot.txt are written by ``make model-params`` from the model bench's block run
      - 60.9 f
    * - vinj
      - V
-     - -0.0147
-     - -0.0144
-     - -0.0171
+     - -14.8 m
+     - -14.4 m
+     - -17.1 m
    * - offset
      - V
      - -1.43 m
@@ -609,56 +619,126 @@ ff_hot.txt are written by ``make model-params`` from the model bench's block run
      - 42.0 n
    * - ileak
      - A
-     - 5.9 f
-     - 6.0 f
-     - -38.1 f
-   * - gain
+     - 5.75 f
+     - 5.94 f
+     - -37.6 f
+   * - gain_low
      - A/A
-     - 1.000
-     - 1.000
-     - 1.000
-   * - residue
+     - 1.00003
+     - 1.00000
+     - 1.00014
+   * - gain_high
+     - A/A
+     - 1.00000
+     - 1.00000
+     - 1.00000
+   * - residue_low
      - A
-     - -0.313 n
-     - -0.294 n
-     - -0.360 n
-   * - tau_col
+     - -135 p
+     - -126 p
+     - -128 p
+   * - residue_high
+     - A
+     - -286 p
+     - -294 p
+     - -311 p
+   * - pulse_dim
      - s
-     - 89.7 n
-     - 102.8 n
-     - 75.4 n
+     - 1.06 u
+     - 218 n
+     - 1.19 u
+   * - pulse_bright
+     - s
+     - 1.09 u
+     - 940 n
+     - 1.22 u
+   * - charge_dim
+     - C
+     - 20.5 p
+     - 0.671 p
+     - 24.7 p
+   * - charge_bright
+     - C
+     - 18.5 p
+     - 14.7 p
+     - 22.1 p
+   * - fast_dim
+     - A
+     - 33.3 n
+     - 19.3 n
+     - 45.1 n
+   * - tau_fast_dim
+     - s
+     - 154 n
+     - 143 n
+     - 176 n
+   * - slow_dim
+     - A
+     - 2.21 n
+     - 2.17 n
+     - 2.36 n
+   * - slow_bright
+     - A
+     - 454 p
+     - 405 p
+     - 455 p
+   * - tau_slow_dim
+     - s
+     - 2.14 u
+     - 2.08 u
+     - 2.22 u
+   * - tau_slow_bright
+     - s
+     - 2.14 u
+     - 2.07 u
+     - 2.27 u
 
-vrst and vref are the bench levels, 2.7 and 1.5 V. The model bench (``model``,
-scripts/model.tcl) takes cint, vinj, offset, td and ileak from the comparator-path
-bench (benches/model_front.sp: pd_reset, amp, mode_switch, fvf and mirror wired in
-the bench, 30 nA and 1 nA ramps and pd held at 2.1 V), and gain, residue and tau_col
-from the direct-path bench (benches/model_direct.sp: the core blocks alone, 100 nA
-then 3 uA after an az phase). Neither bench reads spice/channel.spice. The bench
-then runs the model in Icarus and the whole channel's transistors at 20 pA, 200 pA,
-2 nA, 12 nA and 25 nA in PWM mode and at 12 nA, 25 nA, 50 nA, 500 nA and 10 uA in
-direct mode, none of which a parameter run used, and compares the two readings
-against the larger of 2 % of reading and 0.4 nA. A point at which either gives no
-comparator edge is read as a dark frame, as the logic presents it.
+The model bench (``model``, scripts/model.tcl) takes cint, vinj, offset, td and ileak
+from the comparator-path bench (benches/model_front.sp: pd_reset, amp, mode_switch,
+fvf and mirror wired in the bench, 30 nA and 1 nA ramps and pd held at 2.1 V); gain
+and residue at both column ends from the direct-path bench (benches/model_direct.sp:
+the core blocks alone, 100 nA then 3 uA after an az phase, with the column at 0.5
+and then 2.5 V); and the pulse and tails from the settling bench
+(benches/model_settle.sp: the leaves wired as in the channel, 8 nA and 3 uA frames
+timed from the channel's own edge; the fast tail at 8 nA alone, 0.3 and 0.6 us after
+the pulse). None of these benches reads spice/channel.spice. At ss_cold the dim
+pulse is short and small: x recovers within 0.22 us there. The bench then runs the
+model in Icarus and the whole channel's transistors at 20 pA, 200 pA, 2 nA, 12 nA
+and 25 nA in PWM mode and at 12 nA, 25 nA, 50 nA, 500 nA and 10 uA in direct mode
+with the column at 0.5 V and at 2.5 V, none of which a parameter run used, and
+compares the two readings against the larger of 2 % of reading and 0.4 nA, at the
+reading (10 us after the edge, the datasheet's minimum edge-to-strobe time) and at an
+early read, the column averaged over 1.9 to 2.0 us after the edge. A point at which
+either gives no comparator edge is read as a dark frame, as the logic presents it.
 
-.. list-table:: Model agreement (model bench in the signoff run of the clean-clone ``.ci/run`` of 64b9604)
+.. list-table:: Model agreement, error over the bound (model bench in the signoff run of the clean-clone ``.ci/run`` of b2b0a36)
    :header-rows: 1
 
    * - corner
-     - error over the bound
+     - PWM, worst
+     - direct at the reading, 0.5 / 2.5 V
+     - direct at the early read, 0.5 / 2.5 V
      - worst point
    * - tt
-     - 0.282
-     - direct, 12 nA
+     - 0.033
+     - 0.242 / 0.152
+     - 0.546 / 0.445
+     - 12 nA, 0.5 V, both reads
    * - ss_cold
-     - 0.591
-     - direct, 12 nA
+     - 0.031
+     - 0.640 / 0.532
+     - 0.696 / 0.597
+     - 12 nA, 0.5 V, both reads
    * - ff_hot
-     - 0.130
-     - direct, 12 nA
+     - 0.037
+     - 0.252 / 0.309
+     - 0.403 / 0.374
+     - 12 nA, both reads
 
 The PWM points agree within 0.04 of the bound at every corner. The worst direct
-point is the 12 nA handover, where the channel's column carries about 0.24 nA more
-than the direct-path bench's residue predicts.
+point is 12 nA, the input nearest the handover: at the reading the channel's column
+carries 0.26 nA more than the model at ss_cold with the column at 0.5 V (12.25
+against 11.99 nA). From 500 nA up both reads agree within 0.04 of the bound.
 
 In a chip simulation the model stands in for the channel and channel_logic drives
 it, with the logic's rst_pd on the model's rst and az on az. The logic bench

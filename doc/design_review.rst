@@ -244,7 +244,7 @@ The drawn core, the model and the logic
 The drawn core, the model, the logic and the benches were reviewed with simulations
 at corners and column levels that no locked row uses, and the plan's layout section
 was read once more with the repairs. Figures are from the signoff run of the
-clean-clone ``.ci/run`` of @REV@ unless another run is named. F1 and F2 concern the
+clean-clone ``.ci/run`` of b2b0a36 unless another run is named. F1 and F2 concern the
 floorplan of a column of channels and are left to that drawing.
 
 .. list-table::
@@ -264,7 +264,7 @@ floorplan of a column of channels and are left to that drawing.
        direct-path bench with the column at 0.5 and at 2.5 V at each corner, and
        interpolated between.
      - row model_agreement, judged at 12 nA to 10 uA with the column at both
-       ends: @MA_TT@ at tt, @MA_SS@ at ss_cold, @MA_FF@ at ff_hot.
+       ends: 0.242 at tt, 0.640 at ss_cold, 0.309 at ff_hot.
    * - E2
      - The planted wiring slip never fires at ff_hot, and the benches stopped with
        an error instead of a value.
@@ -272,8 +272,9 @@ floorplan of a column of channels and are left to that drawing.
      - A frame with no edge is a dark record (2^19 - 1, direct low) in every deck
        and in the model's testbench, read by value. The fit leaves dark records
        out.
-     - fault wiring_slip, model_agreement by value at every corner: @SLIP_TT@ at
-       tt, @SLIP_SS@ at ss_cold, @SLIP_FF@ at ff_hot.
+     - fault wiring_slip, model_agreement by value at every corner: 25010 of
+       the bound at tt, 25008 at ss_cold, 25014 at ff_hot (the slipped channel
+       reads about 0 A for 10 uA with the column at 0.5 V).
    * - E3
      - The model's column time constant was timed from a bench's own input ramp,
        so the model settled in under 1 us and the channel in about 8 us.
@@ -282,7 +283,7 @@ floorplan of a column of channels and are left to that drawing.
        edge: a pulse while x recovers, then a fast tail scaled as 1 / (Ibias +
        Iph) and a slow tail of about 2.1 us. The model bench reads the column
        1.9 to 2 us after the edge as well as at the strobe.
-     - own row model_early: @ME_TT@ at tt, @ME_SS@ at ss_cold, @ME_FF@ at
+     - own row model_early: 0.546 at tt, 0.696 at ss_cold, 0.403 at
        ff_hot. Three attempts are in the design failures (Model's column early
        in the handover's tail).
    * - E4
@@ -302,8 +303,8 @@ floorplan of a column of channels and are left to that drawing.
        bottom plate, with fill blocked. The own rule script rules/hold_shield.drc
        flags a MIM top plate or diffusion on hold without vss TopMetal2 above it.
      - ``make rules`` on every drawn block; fault dropped_hold_shield caught by it
-       (core configuration); own row hold on the shielded extraction: @HOLD_TT@
-       at tt, @HOLD_SS@ at ss_cold, @HOLD_FF@ at ff_hot.
+       (core configuration); own row hold on the shielded extraction: 0.113
+       at tt, 0.172 at ss_cold, 0.484 at ff_hot.
    * - E6
      - Loosely packed cells: devices fill 25 to 61 % of the blocks.
      - medium
@@ -318,9 +319,9 @@ floorplan of a column of channels and are left to that drawing.
      - w walled off from hold by vss metal on every layer it passes (0.025 fF
        left). The direct bench prints the shift at every corner, and the low end
        under mismatch also runs at ff_hot with the column at 2.5 V.
-     - direct bench, column_shift_na: @SHIFT_TT@ nA at tt, @SHIFT_SS@ nA at
-       ss_cold, @SHIFT_FF@ nA at ff_hot, against an aim of 0.1 nA (open item
-       column_shift_8n); own row direct_mismatch_hot: @DMH@.
+     - direct bench, column_shift_na: 0.188 nA at tt, 0.211 nA at
+       ss_cold, 0.206 nA at ff_hot, against an aim of 0.1 nA (open item
+       column_shift_8n); own row direct_mismatch_hot: 0.783 of the bound worst of 30 samples.
    * - E8
      - At az's fall the sample switch opened before the amplifier left
        regulation by gate depth alone (1.4 to 1.9 ns).
@@ -328,7 +329,7 @@ floorplan of a column of channels and are left to that drawing.
      - The pull-up that releases the slow and late chain is gated from the
        sample line itself, so the release cannot start while sample is high.
      - own row sample_order (az phases after a supply ramp and after a 10 uA
-       frame): the fall margin is @SOF_TT@, @SOF_SS@ and @SOF_FF@ ns at tt,
+       frame): the fall margin is 3.00, 3.65 and 2.69 ns at tt,
        ss_cold and ff_hot.
    * - E9
      - At az's rise the pre-charge and sample switches overlapped by 1.7 to
@@ -339,7 +340,7 @@ floorplan of a column of channels and are left to that drawing.
        point lost after the sample interlock). The charge nor's late input is
        widened instead, so charge is below the hold level before sample rises;
        the order rests on timing, which the row below checks at every corner.
-     - own row sample_order, rise margin @SOR_TT@, @SOR_SS@ and @SOR_FF@ ns;
+     - own row sample_order, rise margin 8.73, 7.83 and 10.99 ns;
        fault slow_charge_release (that input back at its old width), caught by
        sample_order at every corner.
    * - E10
@@ -348,22 +349,22 @@ floorplan of a column of channels and are left to that drawing.
      - low
      - The channel bench watches vrst at the reset after every frame and prints
        the largest kick with its frame.
-     - channel bench, vrst_kick_mv: @KICK_TT@ at tt, @KICK_SS@ at ss_cold,
-       @KICK_FF@ at ff_hot.
+     - channel bench, vrst_kick_mv: 26.96 mV (after a 3.5 nA frame) at tt, 25.07 mV (after the 10 uA frame) at ss_cold,
+       47.75 mV (after a 3.5 nA frame) at ff_hot.
    * - E11
      - A clean-clone CI took 41 minutes on 8 cores.
      - high
      - PWM and direct decks stop at the edge or after their read, coarse steps
        before the release, the channel and model decks side by side, the longest
        rows first.
-     - README, CI time: @CI_WALL@ on 8 cores.
+     - README, CI time: 1337.6 s (22.3 minutes) on 8 cores.
    * - F3
      - A vss Metal4 screen under the Miller capacitor would load out with about
        78 fF in comparator mode and slow the comparator.
      - medium
      - No screen was drawn under the Miller capacitor. The compaction that
        proposed it is not made (E6).
-     - core row amp_delay on the extracted amplifier: @AMPDELAY@.
+     - core row amp_delay on the extracted amplifier: 39.25 ns worst (ff_hot), against 40 ns.
    * - F4
      - Lines on lower metals that move after the sample opens can pass hold.
      - medium

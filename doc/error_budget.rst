@@ -137,19 +137,21 @@ into 0.5 nA.
      - 0.05 nA
      - none
      - Drift of the 8 nA reading from 10 us to 26.2 ms after the release (hold
-       bench, extracted core): 0.10 nA at tt, 0.06 nA at ss_cold, 0.70 nA at
-       ff_hot, nearly all from a junction the extraction puts on the dummy MSD.
-       With the dummy's drawn area the same decks drift -0.001, -0.029 and
+       bench, shielded extraction, signoff run of the clean-clone ``.ci/run`` of
+       b2b0a36): 0.10 nA at tt, 0.025 nA at ss_cold, 0.68 nA at ff_hot, nearly
+       all from a junction the extraction puts on the dummy MSD: it is given
+       hold's metal1 area, 12.1 um2, against 0.23 um2 of drawn diffusion on
+       hold. With the dummy's drawn area the same decks drift -0.001, -0.029 and
        -0.004 nA (run by hand on the core before the mode switch's pass gate,
-       see the design failures). The hold row is met as extracted (0.508 of the
-       bound at ff_hot, ``signoff run``).
+       see the design failures). The hold row is met as extracted (0.484 of the
+       bound at ff_hot, same run). Open item hold_droop_ff_hot.
    * - sample: settling in az, and z against x between az and read
      - 0.1 nA
      - 0.1 %
-     - The hold node is within 0.1 mV (0.05 nA) of its final value 11.6 us
-       after the start of az at tt and ss_cold and 11.9 us at ff_hot,
-       after a 10 uA frame (sample bench), inside the 13 us of the 260-clock
-       az.
+     - The hold node is within 0.1 mV (0.05 nA) of its final value 11.70 us
+       after the start of az at tt, 11.74 us at ss_cold and 12.03 us at
+       ff_hot, after a 10 uA frame (sample bench at revision b2b0a36), inside
+       the 13 us of the 260-clock az.
    * - settling at the reading (edge to strobe)
      - 0.1 nA
      - 0.3 %
@@ -163,8 +165,9 @@ into 0.5 nA.
    * - total
      - 1.0 nA
      - 5.0 %
-     - worst 0.432 of the bound, at ff_hot with the column at 2.5 V (direct
-       bench, row direct_reading, ``signoff run``)
+     - worst 0.296 of the bound, at ff_hot with the column at 2.5 V (direct
+       bench, row direct_reading, signoff run of the clean-clone ``.ci/run`` of
+       b2b0a36)
 
 Noise is kept apart from this static budget. When the sample switch opens, the
 noise on the hold node is frozen for the frame, and the held half's gm turns it
@@ -226,11 +229,13 @@ idle current sampled, the mirror bench measures 1.04 % sigma at tt over 30 sampl
 offset part of the mismatch away, and the rest acts on Iph alone.
 
 The own row direct_mismatch reads the direct reading at 8, 20 and 30 nA in 30
-mismatch samples at tt, column at 0.5 and 2.5 V, against the fit made at typical
-(``signoff run`` from a clean clone, figures by ``tclsh scripts/bench_post.tcl
+mismatch samples at tt, column at 0.5 and 2.5 V, against the fit made at typical,
+and the own row direct_mismatch_hot the same 30 samples at ff_hot with the column at
+2.5 V, where the low end's column dependence is largest (signoff run of the
+clean-clone ``.ci/run`` of b2b0a36, figures by ``tclsh scripts/bench_post.tcl
 spread`` over its run logs, the same as ``make lowend``):
 
-.. list-table::
+.. list-table:: direct_mismatch, tt
    :header-rows: 1
 
    * - light
@@ -241,44 +246,74 @@ spread`` over its run logs, the same as ``make lowend``):
      - samples over the bound (1 nA, and 1.5 nA at 30 nA)
    * - 8 nA
      - 0.5 V
-     - 0.22 nA
+     - 0.09 nA
      - 0.11 nA
-     - 0.46 nA
+     - 0.33 nA
      - 0 of 30
    * - 8 nA
      - 2.5 V
-     - -0.22 nA
-     - 0.10 nA
-     - -0.44 nA
+     - -0.10 nA
+     - 0.11 nA
+     - -0.32 nA
      - 0 of 30
    * - 20 nA
      - 0.5 V
-     - 0.21 nA
+     - 0.08 nA
      - 0.27 nA
-     - 0.81 nA
+     - 0.69 nA
      - 0 of 30
    * - 20 nA
      - 2.5 V
-     - -0.24 nA
+     - -0.11 nA
      - 0.27 nA
-     - -0.77 nA
+     - -0.65 nA
      - 0 of 30
    * - 30 nA
      - 0.5 V
-     - 0.20 nA
+     - 0.08 nA
      - 0.40 nA
-     - 1.11 nA
+     - 0.98 nA
      - 0 of 30
    * - 30 nA
      - 2.5 V
-     - -0.24 nA
+     - -0.11 nA
      - 0.40 nA
-     - -1.04 nA
+     - -0.92 nA
      - 0 of 30
 
-Before the sample the same run gave 1.67 nA sigma at 8 nA, and 36 of 60 samples
+.. list-table:: direct_mismatch_hot, ff_hot
+   :header-rows: 1
+
+   * - light
+     - column
+     - mean
+     - sigma
+     - worst
+     - samples over the bound (1 nA, and 1.5 nA at 30 nA)
+   * - 8 nA
+     - 2.5 V
+     - -0.29 nA
+     - 0.10 nA
+     - -0.49 nA
+     - 0 of 30
+   * - 20 nA
+     - 2.5 V
+     - -0.31 nA
+     - 0.24 nA
+     - -0.78 nA
+     - 0 of 30
+   * - 30 nA
+     - 2.5 V
+     - -0.32 nA
+     - 0.36 nA
+     - -1.03 nA
+     - 0 of 30
+
+Before the sample the same row gave 1.67 nA sigma at 8 nA, and 36 of 60 samples
 missed the bound. The remaining sigma grows with the light, as the gain mismatch
-of M2 and M3 does (1.3 % of Iph), and the mean moves by about 0.45 nA between the
-two column levels: the step of w when the column switch closes couples onto the
-hold node (0.24 fF against 0.5 pF in the extracted mirror), and the sink's output
-resistance does the rest.
+of M2 and M3 does (1.3 % of Iph). The mean moves by about 0.19 nA between the two
+column levels at tt (0.45 nA before w was shielded from hold): w is left with
+0.025 fF to hold in the extracted mirror, against 0.5 pF of hold capacitance, and
+the rest lies in the devices between w and hold and in the sink's output
+resistance (design failures, Column dependence left after the w shield; open item
+column_shift_8n). At ff_hot the mean at 2.5 V is 0.2 nA further down than at tt.

@@ -45,19 +45,19 @@ loads on the routing between the leaves. ngspice 45 runs the kit's models as
 installed. Limits are the specification's.
 
 All figures below are from the `signoff run signoff/channel.toml` that `.ci/run`
-(through `make test`) ran from a clean clone of revision 64b9604. Its spec check
-passed all 22 rows and its faults check caught all three planted faults, so the
+(through `make test`) ran from a clean clone of revision b2b0a36. Its spec check
+passed all 25 rows and its faults check caught all four planted faults, so the
 run ended SIGNOFF PASS, and the `signoff run signoff/core.toml` after it ended
-SIGNOFF PASS as well. The revision after it changes the documents and the
-Makefile's `make cputime` target only.
+SIGNOFF PASS as well, with both of its planted faults caught. The revisions after
+it change the documents only.
 
 | figure | row | limit | worst | corner | source |
 | --- | --- | --- | --- | --- | --- |
 | PWM reading error, 20 pA to 30 nA | pwm_reading | at most 5 % | 1.48 % (0.82 % at best) | ff_hot | extracted core |
-| direct reading error over its bound, 8 nA to 10 uA, column at 0.5 and 2.5 V | direct_reading | at most 1 | 0.432 | ff_hot, 2.5 V | extracted core |
+| direct reading error over its bound, 8 nA to 10 uA, column at 0.5 and 2.5 V | direct_reading | at most 1 | 0.296 | ff_hot, 2.5 V | extracted core |
 | wrong mode flags | mode_flag | 0 | 0 | all | extracted core with logic |
 | whole channel reading error over its bound | function_typical | at most 1 | 0.045 | tt | extracted core with logic |
-| whole channel reading error over its bound | function | at most 1 | 0.122 | ss_cold | extracted core with logic |
+| whole channel reading error over its bound | function | at most 1 | 0.123 | ss_cold | extracted core with logic |
 | first frames after a 1 us supply ramp (1 nA and 1 uA), error over its bound | startup | at most 1 | 0.280 | ss_cold | extracted core |
 | first frames whose edge is high before rst_pd falls | startup_edge (own) | 0 | 0 | all | extracted core |
 | mirror gain error at 1 uA, sigma of 30 samples | mirror_mismatch | at most 2 % | 1.04 % | tt | extracted core |
@@ -66,11 +66,14 @@ Makefile's `make cputime` target only.
 | analog supply power in the dark | dark_power | at most 30 uW | 13.3 uW | tt | extracted core |
 | PWM reading error at 5 pA, 70 C (stretch) | pwm_dim | at most 10 % | 3.85 % | ff_hot | extracted core |
 | count presented by a strobe before any edge | dark_frame (own) | 524287 | 524287 | tt | extracted core with logic |
-| direct reading at 8, 20, 30 nA under mismatch, every sample | direct_mismatch (own) | at most 1 | 0.814 | tt, 20 nA, 0.5 V | extracted core |
-| PWM reading at 20 pA, 1 nA, 30 nA under mismatch, every sample | pwm_mismatch (own) | at most 5 % | 3.85 % | tt | extracted core |
+| direct reading at 8, 20, 30 nA under mismatch, every sample, column at 0.5 and 2.5 V | direct_mismatch (own) | at most 1 | 0.686 | tt, 0.5 V, sample 28 | extracted core |
+| the same at ff_hot, column at 2.5 V | direct_mismatch_hot (own) | at most 1 | 0.783 | ff_hot, 2.5 V, sample 24 | extracted core |
+| PWM reading at 20 pA, 1 nA, 30 nA under mismatch, every sample | pwm_mismatch (own) | at most 5 % | 3.85 % | tt, sample 7 | extracted core |
 | lowest pd after the edge, 8 nA to 10 uA | pd_undershoot (own) | at least -0.2 V | 0.101 V | ss_cold, 0.5 V | extracted core |
-| direct reading at 8 nA at the end of a 2^19-count frame | hold (own) | at most 1 | 0.508 | ff_hot | extracted core |
-| model against transistors, both modes, over the larger of 2 % of reading and 0.4 nA | model_agreement | at most 1 | 0.590 | ss_cold, direct 12 nA | model and extracted core |
+| direct reading at 8 nA at the end of a 2^19-count frame | hold (own) | at most 1 | 0.484 | ff_hot | extracted core, hold shielded |
+| order of the sample's switches at az's fall and rise, smaller margin | sample_order (own) | at least 0 ns | 2.69 ns | ff_hot, az's fall | extracted core |
+| model against transistors at the reading, both modes, column at 0.5 and 2.5 V, over the larger of 2 % of reading and 0.4 nA | model_agreement | at most 1 | 0.640 | ss_cold, direct 12 nA, 0.5 V | model and extracted core |
+| the same at an early read, 1.9 to 2 us after the edge | model_early (own) | at most 1 | 0.696 | ss_cold, direct 12 nA, 0.5 V | model and extracted core |
 | failed checks of the logic bench around the model | logic_bench | 0 | 0 of 219 | all three parameter sets | RTL with the model |
 | logic outputs unknown after reset | logic_reset | 0 | 0 | | RTL in Icarus |
 | worst setup slack, slow and fast corners, 5 % derate, 20 MHz | flow_setup | at least 0 ns | 38.1 ns | | routed logic |
@@ -81,19 +84,20 @@ The comparator delay on the 30 nA ramp is 35.4 ns at tt, 34.3 ns at ss_cold and
 36.8 ns at ff_hot (pwm bench, same run). In the same run the Miller switch driven
 with the wrong polarity failed mirror_loop_pm (3 of its 12 loop runs found no
 unity-gain crossing), and the counter that wraps instead of saturating failed
-logic_bench (3 failed checks). x and z swapped on the mode switches in
-spice/channel.spice drove model_agreement to 243 of its bound at tt, 259 at ss_cold
-and 1249 at ff_hot. At ff_hot the slipped channel's comparator gives no edge from
-20 pA to 50 nA, and those frames are read as dark frames (2.69 pA) and fail by
-value. The dropped substrate tie of signoff/core.toml failed `make rules` in the
-same `.ci/run`.
+logic_bench (3 failed checks). The charge nor's late input left at 0.5 um
+(slow_charge_release) failed sample_order at every corner, with rise margins of
+-1.57 ns at tt, -1.35 ns at ss_cold and -2.69 ns at ff_hot. x and z swapped on the
+mode switches in spice/channel.spice (wiring_slip) drove model_agreement to 25010 of
+its bound at tt, 25008 at ss_cold and 25014 at ff_hot: the slipped channel reads
+about 0 A for 10 uA with the column at 0.5 V, and at ff_hot gives no edge from 20 pA
+to 50 nA at either column level, frames which are read as dark and fail by value. In
+signoff/core.toml, the dropped substrate tie and the dropped hold shield each failed
+`make rules` in the same `.ci/run`.
 
 The channel bench watches vrst at the reset after each of its seven frames and
 prints the largest kick (vrst_kick_mv) with the photocurrent of the frame before it
-(vrst_kick_after_na). At revision dae48ad, `signoff sim signoff/channel.toml channel
---corner tt` gave 27.0 mV after the 3.5 nA frame, and the same command at ff_hot
-47.7 mV after the 33 nA frame and at ss_cold 25.0 mV after the 10 uA frame. After
-the 10 uA frame alone the kick is 22.0 mV at tt and 41.2 mV at ff_hot.
+(vrst_kick_after_na). In the same run it gave 26.96 mV at tt and 47.75 mV at ff_hot,
+both after the 3.5 nA frame, and 25.07 mV at ss_cold after the 10 uA frame.
 
 The rows and items that stand open, with their reasons and best figures, are in
 signoff/pending, which CI prints. The crossing corners are recorded in
@@ -149,10 +153,10 @@ mirror`).
 | --- | --- | --- | --- | --- |
 | amp | 0 | match | 2002.9 um2 | 71.8 fF |
 | fvf | 0 | match | 3116.6 um2 | 174.2 fF |
-| mirror | 0 | match | 3154.6 um2 | 179.5 fF |
+| mirror | 0 | match | 3154.6 um2 | 193.3 fF |
 
 Figures are from the `signoff run signoff/core.toml` that `.ci/run` ran from a clean
-clone of this revision. The configuration
+clone of revision b2b0a36. The configuration
 signoff/core.toml (kind analog) holds the three core blocks and one own row on each
 block alone, simulated on the extracted netlists. No limits file is locked for it,
 so its corners repeat the channel's.
@@ -161,7 +165,7 @@ so its corners repeat the channel's.
 | --- | --- | --- | --- | --- | --- |
 | amp_delay | comparator delay on the 30 nA ramp | at most 40 ns | 37.3 ns | 35.8 ns | 39.2 ns |
 | fvf_drop | vdd - x at 100 nA | 0.2 to 0.6 V | 0.231 V | 0.215 V | 0.255 V |
-| mirror_gain | gain error of the column current at 1 uA into x | -2 to 2 % | -0.031 % | -0.029 % | -0.035 % |
+| mirror_gain | gain error of the column current at 1 uA into x | -2 to 2 % | -0.019 % | -0.019 % | -0.022 % |
 
 The limit of amp_delay comes from the error budget. The mirror_gain bench
 (benches/core_mirror.sp) wires the mirror with the amplifier and the FVF in direct
@@ -243,8 +247,8 @@ residue is the only offset left.
 
 | timing | minimum | set by |
 | --- | --- | --- |
-| rst width (N_az) | 260 clocks (13 us) | the sample settles within 0.05 nA (0.1 mV on the hold node) 11.6 to 11.9 us after a 10 uA frame at tt, ss_cold and ff_hot (sample bench, `signoff sim signoff/channel.toml sample`, column at 1.5 V) |
-| first rst after power-up | 600 clocks (30 us) | the bias and the first sample settle 24.5 to 26.0 us after a 1 us supply ramp (sample bench, `signoff sim signoff/channel.toml sample`) |
+| rst width (N_az) | 260 clocks (13 us) | the sample settles within 0.05 nA (0.1 mV on the hold node) 11.70 to 12.03 us into the az phase after a 10 uA frame at tt, ss_cold and ff_hot (sample bench, `signoff sim signoff/channel.toml sample --corner CORNER` at revision b2b0a36, column at 1.5 V) |
+| first rst after power-up | 600 clocks (30 us) | the bias and the first sample settle 25.5 to 26.1 us after a 1 us supply ramp (same runs) |
 | edge to strobe, direct reading | 10 us (200 clocks) | the column is within 0.1 nA of its final value 8.6 us after the edge at worst (settling bench, `make budget`, ff_hot) |
 | threshold count | 90 | every channel frame outside 8 to 30 nA counts at least 43 clocks away from it (channel bench, every corner) |
 
@@ -297,39 +301,40 @@ The tools also include Magic and KLayout for the layout.
 CPU time of each bench's nominal runs at tt, as `make cputime` takes it
 (`/usr/bin/time` around `signoff sim signoff/channel.toml BENCH --corner tt
 --samples 0`, and around `signoff sim signoff/channel.toml BENCH` for the logic and
-flow, which simulate no corner; signoff's own start included). The fifteen benches
-ran one after another on revision 64b9604 with the Makefile of the revision after
-it, on an otherwise idle machine of 8 cores. One ngspice thread a run. The channel
-and model commands start their decks side by side (three and four ngspice runs), and
-signoff runs the direct and loop benches' column levels side by side, so for them
-the wall time is shorter than the CPU time.
+flow, which simulate no corner; signoff's own start included). The sixteen benches
+ran one after another on revision b2b0a36, on an otherwise idle machine of 8 cores.
+One ngspice thread a run. The channel and model commands start their decks side by
+side (three and six ngspice runs), and signoff runs the direct and loop benches'
+column levels side by side, so for them the wall time is shorter than the CPU time.
 
 | bench | runs at tt | CPU time | wall time |
 | --- | --- | --- | --- |
-| pwm | 1 (9 inputs, 20 pA to 30 nA) | 79.5 s | 79.2 s |
-| pwm_dim | 1 (5 pA, 70 C) | 11.4 s | 10.9 s |
-| direct | 2 (column at 0.5 and 2.5 V, 5 inputs each) | 94.2 s | 48.7 s |
-| channel | 3 decks side by side (171.0, 146.3 and 143.9 s), logic in d_cosim | 463.8 s | 179.2 s |
-| startup | 1 | 44.7 s | 44.3 s |
-| hold | 1 | 25.3 s | 24.8 s |
-| mirror | 1 (one sample; the row runs 30) | 12.0 s | 11.8 s |
-| loop | 4 (30 nA and 10 uA, column at both ends) | 14.3 s | 5.4 s |
-| fvf | 2 (8 nA and 10 uA) | 9.3 s | 5.6 s |
-| dark | 1 | 16.2 s | 16.0 s |
-| lowend | 1 (the direct deck's own inputs, no mismatch; the row runs 30 samples at 8, 20 and 30 nA with the column at 0.5 and at 2.5 V) | 46.2 s | 46.2 s |
-| pwm_spread | 1 (no mismatch; the row runs 30 samples at 20 pA, 1 nA and 30 nA) | 68.5 s | 67.8 s |
-| model | 1 command: two block decks and two channel decks side by side, the model in Icarus | 105.9 s | 40.5 s |
-| logic | 1 command, three parameter sets in Icarus, no corners | 11.1 s | 10.4 s |
-| flow | 1 command, the stock flow on two threads, no corners | 78.1 s | 62.3 s |
+| channel | 3 decks side by side (163.9, 140.7 and 136.2 s), logic in d_cosim | 443.8 s | 169.3 s |
+| model | 1 command: three block decks and three channel decks side by side, the model in Icarus | 237.4 s | 58.9 s |
+| direct | 2 (column at 0.5 and 2.5 V, 6 frames each) | 103.9 s | 52.5 s |
+| pwm_spread | 1 (no mismatch; the row runs 30 samples at 20 pA, 1 nA and 30 nA) | 73.1 s | 72.3 s |
+| flow | 1 command, the stock flow on two threads, no corners | 71.1 s | 56.6 s |
+| pwm | 1 (9 inputs, 20 pA to 30 nA) | 69.2 s | 68.7 s |
+| lowend | 1 (the direct deck's own inputs, no mismatch; the rows run 30 samples at 8, 20 and 30 nA, at tt with the column at 0.5 and at 2.5 V and at ff_hot at 2.5 V) | 45.2 s | 44.6 s |
+| startup | 1 | 41.3 s | 41.0 s |
+| hold | 1 | 23.7 s | 23.1 s |
+| sample_order | 1 (two az phases) | 20.1 s | 19.5 s |
+| dark | 1 | 15.6 s | 15.0 s |
+| loop | 4 (30 nA and 10 uA, column at both ends) | 12.3 s | 4.6 s |
+| fvf | 2 (8 nA and 10 uA) | 11.2 s | 6.6 s |
+| logic | 1 command, three parameter sets in Icarus, no corners | 10.0 s | 9.2 s |
+| mirror | 1 (one sample; the row runs 30) | 9.8 s | 9.2 s |
+| pwm_dim | 1 (5 pA, 70 C) | 9.7 s | 9.1 s |
 
-The longest single ngspice run is the channel bench's first deck: 171.0 s of CPU
-here, and 209.2 s at tt in the clean-clone `.ci/run`, where it shared the machine
-with the other benches; within the 5 minute bound on one run. The model's decks took 23.8 s
-(comparator path) and 7.0 s (direct path) on the blocks, and 34.0 s (PWM) and 38.5 s
-(direct) on the whole channel. The clean-clone `.ci/run` of 64b9604 took 1099 s
-(18.3 minutes) on 8 cores from start to end: the spec check of
-signoff/channel.toml took 849 s, its faults check 183 s (the wiring slip reruns the
-model bench at every corner), and the checks of signoff/core.toml 33 s.
+The longest single ngspice run is the channel bench's first deck: 163.9 s of CPU
+here at tt, and 277.5 s at ss_cold in the clean-clone `.ci/run` of b2b0a36, where it
+shared the machine with the other benches; within the 5 minute bound on one run. The
+model's decks took 30.6 s (comparator path), 13.6 s (direct path) and 37.1 s
+(settling) on the blocks, and 39.8 s (PWM), 56.7 s and 57.1 s (direct, column at 0.5
+and 2.5 V) on the whole channel. The clean-clone `.ci/run` of b2b0a36 took 1337.6 s
+(22.3 minutes) on 8 cores from start to end: the spec check of
+signoff/channel.toml took 975 s, its faults check 265 s (the wiring slip reruns the
+model bench at every corner), and the checks of signoff/core.toml 46 s.
 
 ## Documents
 
