@@ -1,5 +1,7 @@
 * frame timing as the logic drives the channel, in clocks of the corner's fclk
-.param naz=260 kstretch=4
+* az of 360 clocks, because a sample that starts from an idle reset needs up to
+* 16.3 us (ss_cold, column at 0.5 V) to come within 0.1 mV of hold's final value
+.param naz=360 kstretch=4
 
 * first reset after power-up, which also waits for the bias
 .param nfirst=600

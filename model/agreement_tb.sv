@@ -8,7 +8,7 @@
 module agreement_tb;
 
   localparam real TCLK = 50.0;
-  localparam int NAZ = 260;
+  localparam int NAZ = 360;
   localparam int KSTRETCH = 4;
   localparam real EDGE_TO_STROBE = 10000.0;
   localparam real WINDOW = 1000.0;

@@ -5,7 +5,7 @@ module logic_bench;
   localparam real PERIOD = 50.0;
   localparam real FCLK = 20e6;
   localparam int K = 4;
-  localparam int NAZ = 260;
+  localparam int NAZ = 360;
   localparam int THRESHOLD = 90;
   localparam logic [18:0] FULL = '1;
   localparam real EDGE_TO_STROBE = 10000.0;
