@@ -10,18 +10,19 @@ vdig vdig 0 {vdig}
 * falls naz clocks later, rst_pd falls kstretch + 1 clocks after that, and the strobe comes
 * w clocks after rst_pd's fall. pwm frames are strobed 25 % after the nominal edge (90 fC
 * against 72 fC), direct frames tes after it. rst and frame move 5 ns after a rising clock
-* edge; the light steps while az is high. The channel bench runs the frames as three
-* decks from their own power-up (part 1: dark, 7.5 nA and 1 uA, part 2: 3.5 and
-* 33 nA, part 3: 10 uA then 3.5 nA), so that no single run passes 5 minutes of CPU.
+* edge; the light steps while az is high. The channel bench runs the frames as four
+* decks from their own power-up (part 1: dark and 7.5 nA, part 2: 3.5 and 33 nA,
+* part 3: 10 uA then 3.5 nA, part 4: 1 uA), so that no single run passes 5 minutes
+* of CPU.
 * Each deck ends tkick after one more rst rise, so that the reset after every frame,
 * its last included, is watched on vrst. The kick comes about 50 ns after the rise, at
 * the clock edge that raises rst_pd.
 .param toff=15n tlight={10*tclk} tkick=1u
 .param part=0
-.param i1={part == 2 ? 3.5n : part == 3 ? 10u : 0}
-+ i2={part == 1 ? 7.5n : part == 2 ? 33n : 3.5n} i3={part == 1 ? 1u : 7.5n}
+.param i1={part == 2 ? 3.5n : part == 3 ? 10u : part == 4 ? 1u : 0}
++ i2={part == 1 ? 7.5n : part == 2 ? 33n : 3.5n} i3=7.5n
 + i4=33n i5=1u i6=10u i7=3.5n
-.param frames={part == 0 ? 7 : part == 1 ? 3 : 2}
+.param frames={part == 0 ? 7 : part == 4 ? 1 : 2}
 .param w1={i1 == 0 ? 256 : i1 > 20n ? ceil((90f/i1+tes)/tclk) : ceil(90f/i1/tclk)}
 + w2={i2 > 20n ? ceil((90f/i2+tes)/tclk) : ceil(90f/i2/tclk)}
 + w3={i3 > 20n ? ceil((90f/i3+tes)/tclk) : ceil(90f/i3/tclk)}

@@ -130,8 +130,9 @@ unless another run is named.
      - CPU time of the clocked channel deck with an az phase before each frame.
      - medium
      - Dim frames at 3.5 nA. The channel bench is a command that runs its frames
-       as three decks (scripts/channel_frames.tcl) and prints the figures of
-       their joined records.
+       as separate decks (three, and four since the az of 360 clocks;
+       scripts/channel_frames.tcl) and prints the figures of their joined
+       records.
      - CPU-time table in the README.
    * - S3
      - Charge of the sample switch onto the hold node.

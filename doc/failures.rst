@@ -167,7 +167,9 @@ mode switches, the seven-frame channel deck took 5 min 24 s of CPU at tt, agains
 the 5 minute bound on one run. Two decks did not suffice either: the first four
 frames alone passed 5 minutes. The channel bench is now a command
 (scripts/channel_frames.tcl) that runs the frames as three decks, each from its own
-power-up, and prints the figures of their joined records.
+power-up, and prints the figures of their joined records. With the az of 360 clocks the first
+of them (dark, 7.5 nA and 1 uA) took 5 min 10 s of CPU at ss_cold on an idle
+machine, so the 1 uA frame now runs as a fourth deck.
 
 M4 out of saturation at 3.0 V and 70 C
 --------------------------------------
@@ -500,3 +502,34 @@ With this mode switch the decks above converge, and the sample_order bench
 margin of 3.00 ns at tt, 3.65 ns at ss_cold and 2.69 ns at ff_hot, and a rise margin
 of 8.73, 7.83 and 10.99 ns. The planted fault slow_charge_release puts G8 back to
 0.5 um, and sample_order then reads -1.57, -1.35 and -2.69 ns.
+
+Sample not settled at a column end
+----------------------------------
+With an az of 260 clocks (13 us) the 8 nA reading fell by 0.188 nA at tt, 0.211 nA at
+ss_cold and 0.206 nA at ff_hot from a 0.5 V to a 2.5 V column (clean-clone
+``.ci/run`` of b2b0a36). Copies of the direct decks, run by hand with ngspice with
+probes in the extracted mirror, showed where most of it came from. When the sample
+switch closes, w still holds the column's level, and its charge moves hold by about
+-45 mV with the column at 0.5 V and +45 mV at 2.5 V (tt). From below, the held half
+starts with less current, so hold recovers slowly. In the decks, whose az starts
+from an idle reset, hold came within 0.1 mV of its final value only 13.8 us into az
+at tt and 16.3 us at ss_cold with the column at 0.5 V, and 16.0 us at ff_hot with
+the column at 2.5 V. The sample bench, which starts az after a 10 uA frame with the
+column at 1.5 V, had given 11.7 to 12.0 us, and so the 260 clocks.
+
+With a 40 us az both column levels reach the same hold level, and the fall is
+0.135, 0.145 and 0.168 nA. The az of 360 clocks (18 us) comes within 0.003 nA of
+that. The rest follows w after the column switch closes: hold then moves 0.09 mV
+further with the column at 2.5 V, about what w's 0.025 fF gives, and sink_mid moves
+by 30 mV, which the fixed and held halves' output conductance turns into current.
+
+Two other fixes were run by hand on the same decks at tt and not kept:
+
+1. The sample switch split in two, with their middle node clamped to nbias while the
+   switch is off, so that w no longer faces hold through the switch's own
+   capacitance. The fall was 0.189 nA, no change, so the earlier guess that most of
+   the rest lay in the sample switch's capacitance was wrong.
+2. The column switch opened at az's rise and w pre-charged with hold, with the
+   sample switch closed during the pre-charge. The PMOS column switch's turn-off
+   kicked w to 3.2 V, its charge reached nbias through the pre-charge switch and
+   shortened the pre-charge, and the fall was 0.70 nA.

@@ -1,4 +1,4 @@
-# The clocked channel deck runs as three decks of its frames, side by side, so that
+# The clocked channel deck runs as four decks of its frames, side by side, so that
 # no single ngspice run passes 5 minutes of CPU. Each takes the corner's models and
 # cells from signoff, and the figures come from their joined records.
 set root [pwd]
@@ -9,7 +9,7 @@ proc fail {message} {
     exit 1
 }
 
-set parts {1 2 3}
+set parts {1 2 3 4}
 foreach part $parts {
     if {[catch {decks::write part$part channel.sp \
             "whole channel with the logic in d_cosim, part $part of the frames" \
