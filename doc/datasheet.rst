@@ -216,11 +216,14 @@ column ADC samples col.
      - value
      - source
    * - minimum rst width
-     - 260 clocks (13 us)
-     - the sample settles within 0.05 nA 11.70 us (tt), 11.74 us (ss_cold) and
-       12.03 us (ff_hot) into the az phase after a 10 uA frame (sample bench,
-       ``signoff sim signoff/channel.toml sample --corner CORNER`` at revision
-       b2b0a36, extracted core)
+     - 360 clocks (18 us)
+     - the sample must come within 0.05 nA (0.1 mV on hold) of its final value.
+       After a 10 uA frame it takes 11.70 to 12.03 us with the column at 1.5 V
+       and at most 12.56 us (ff_hot) at 0.5 or 2.5 V (sample bench,
+       ``signoff sim signoff/channel.toml sample --corner CORNER --at
+       vcol=LEVEL``, revision b2b0a36, extracted core). From an idle reset it
+       takes up to 16.3 us (ss_cold, column at 0.5 V; copies of the direct
+       decks with a 40 us az, run by hand with ngspice, see the design failures)
    * - first rst after power-up
      - 600 clocks (30 us)
      - the bias and the first sample settle 25.8 us (tt), 26.1 us (ss_cold) and
@@ -257,7 +260,7 @@ release that ends the regulation and closes the column switch starts from a ramp
 node that an NMOS on the sample line itself holds down against a weak pull-up, so it
 cannot start while sample is high.
 
-.. list-table:: Sample ordering, worst of two az phases (sample_order bench in the signoff run of the clean-clone ``.ci/run`` of b2b0a36)
+.. list-table:: Sample ordering, worst of two az phases (sample_order bench in the signoff run of the clean-clone ``.ci/run`` of 53e6c55)
    :header-rows: 1
 
    * - margin
@@ -320,8 +323,9 @@ revision 2dc069873711 (doc/sweep.rst), on the extracted core at tt, ss_cold and
 ff_hot. The worst PWM error over 20 pA to 30 nA is 1.48 % at ff_hot, and the worst
 direct error is 0.432 of its bound (ff_hot, 20 nA, column at 2.5 V). Below the
 specified range the PWM reading is 2.1 to 3.9 % low at 5 pA. The sweep has not been
-run again since; with the mode switch and the fit as they now are, the direct
-bench's five inputs give at most 0.296 of the bound (table of rows above).
+run again since; with the mode switch, the 360-clock az and the fit as they now are,
+the direct bench's five inputs give at most 0.106 of the bound (table of rows
+above).
 
 Performance
 -----------
@@ -344,10 +348,10 @@ Mismatch
 ~~~~~~~~
 
 The mirror's gain error at 1 uA is 1.04 % sigma over 30 samples (2 % allowed). The
-direct reading at 8, 20 and 30 nA keeps every sample within 0.686 of its bound at tt
-with the column at 0.5 and 2.5 V, and within 0.783 at ff_hot with the column at
+direct reading at 8, 20 and 30 nA keeps every sample within 0.664 of its bound at tt
+with the column at 0.5 and 2.5 V, and within 0.591 at ff_hot with the column at
 2.5 V, and the PWM reading at 20 pA, 1 nA and 30 nA within 3.85 % (5 % allowed), in
-the signoff run of the clean-clone ``.ci/run`` of b2b0a36. The random
+the signoff run of the clean-clone ``.ci/run`` of 53e6c55. The random
 part of the comparator's offset is 11.9 mV sigma at ff_hot (error budget, threshold
 offset).
 
@@ -357,7 +361,7 @@ Loop margins
 The mirror loop keeps at least 67.6 degrees of phase margin at 30 nA and 10 uA with
 the column at 0.5 and 2.5 V (55 allowed), and the FVF loop at least 67.0 degrees at
 8 nA and 10 uA (45 allowed), both at ff_hot (signoff run of the clean-clone
-``.ci/run`` of b2b0a36).
+``.ci/run`` of 53e6c55).
 
 .. image:: sweep_loop_mirror.png
 
@@ -370,7 +374,7 @@ Power
 ~~~~~
 
 The analog supply takes 13.3 uW in the dark at tt (30 uW allowed), photocurrent
-excluded (dark bench in the signoff run of the clean-clone ``.ci/run`` of b2b0a36).
+excluded (dark bench in the signoff run of the clean-clone ``.ci/run`` of 53e6c55).
 Of its 4.03 uA the amplifier's tail takes 2.91 uA. The second stage carries 3.63 uA
 only while the amplifier regulates (az and direct mode), because before the edge
 out sits at vss and the sink is idle. These currents are from a copy of the dark
@@ -386,7 +390,7 @@ It prints the largest excursion from the level just before the rise (vrst_kick_m
 and the photocurrent of the frame that preceded it (vrst_kick_after_na). At tt both
 extremes come about 50 ns after the rst rise, at the clock edge that raises rst_pd.
 
-.. list-table:: vrst kick (channel bench in the signoff run of the clean-clone ``.ci/run`` of b2b0a36)
+.. list-table:: vrst kick (channel bench in the signoff run of the clean-clone ``.ci/run`` of 53e6c55)
    :header-rows: 1
 
    * - corner
@@ -396,9 +400,9 @@ extremes come about 50 ns after the rst rise, at the clock edge that raises rst_
      - after the dark frame
    * - tt
      - 26.96 mV
-     - 3.5 nA
+     - 33 nA
      - 22.00 mV
-     - 15.40 mV
+     - 15.45 mV
    * - ss_cold
      - 25.07 mV
      - 10 uA
@@ -412,7 +416,7 @@ extremes come about 50 ns after the rst rise, at the clock edge that raises rst_
 
 The frames from 3.5 nA to 1 uA, in which the comparator fired, leave kicks within
 0.7 mV of one another at each corner (26.30 to 26.96 mV at tt, 23.50 to 23.68 mV at
-ss_cold, 47.10 to 47.75 mV at ff_hot). Channels that share a vrst line and are reset
+ss_cold, 47.08 to 47.75 mV at ff_hot). Channels that share a vrst line and are reset
 together add their kicks.
 
 Noise
@@ -519,13 +523,13 @@ onto hold is not known yet.
      - never
      - 43.5 fF
 
-The 8 nA reading falls by 0.191 nA at tt, 0.217 nA at ss_cold and 0.209 nA at
-ff_hot from a 0.5 V to a 2.5 V column (direct bench, ``signoff sim
-signoff/channel.toml direct --corner CORNER --at vcol=0.5`` and ``--at vcol=2.5``),
-against 0.445 nA at tt before the shield, when w had 0.243 fF onto hold. About
-0.03 nA of the remaining fall comes from w's wiring capacitance and the rest from the
-devices themselves, as the design failure note "Column dependence left after the w
-shield" shows.
+The 8 nA reading falls by 0.138 nA at tt, 0.148 nA at ss_cold and 0.170 nA at
+ff_hot from a 0.5 V to a 2.5 V column (direct bench, column_shift_na in the signoff
+run of the clean-clone ``.ci/run`` of 53e6c55), against 0.445 nA at tt before the
+shield, when w had 0.243 fF onto hold. About 0.045 nA at tt follows w through its
+remaining 0.025 fF, and the rest follows sink_mid, which moves 30 mV with the column,
+through the sink's output conductance (design failures, Sample not settled at a
+column end).
 
 Real-number model
 -----------------
@@ -589,7 +593,7 @@ vref = 1.5 V, the column ends vcol_low = 0.5 V and vcol_high = 2.5 V at which ga
 and residue are measured, the inputs current_dim = 8 nA and current_bright = 3 uA at
 which the settling is measured, and the sink bias, 100 nA.
 
-.. list-table:: Model parameters (model/params, ``make model-params`` at b2b0a36)
+.. list-table:: Model parameters (model/params, ``make model-params`` at 580d036)
    :header-rows: 1
 
    * - parameter
@@ -619,8 +623,8 @@ which the settling is measured, and the sink bias, 100 nA.
      - 42.0 n
    * - ileak
      - A
-     - 5.75 f
-     - 5.94 f
+     - 5.86 f
+     - 5.91 f
      - -37.6 f
    * - gain_low
      - A/A
@@ -634,14 +638,14 @@ which the settling is measured, and the sink bias, 100 nA.
      - 1.00000
    * - residue_low
      - A
-     - -135 p
-     - -126 p
-     - -128 p
+     - -121 p
+     - -113 p
+     - -111 p
    * - residue_high
      - A
-     - -286 p
-     - -294 p
-     - -311 p
+     - -256 p
+     - -260 p
+     - -279 p
    * - pulse_dim
      - s
      - 1.06 u
@@ -650,8 +654,8 @@ which the settling is measured, and the sink bias, 100 nA.
    * - pulse_bright
      - s
      - 1.09 u
-     - 940 n
-     - 1.22 u
+     - 939 n
+     - 1.23 u
    * - charge_dim
      - C
      - 20.5 p
@@ -664,9 +668,9 @@ which the settling is measured, and the sink bias, 100 nA.
      - 22.1 p
    * - fast_dim
      - A
-     - 33.3 n
-     - 19.3 n
-     - 45.1 n
+     - 32.5 n
+     - 18.9 n
+     - 44.8 n
    * - tau_fast_dim
      - s
      - 154 n
@@ -679,9 +683,9 @@ which the settling is measured, and the sink bias, 100 nA.
      - 2.36 n
    * - slow_bright
      - A
-     - 454 p
-     - 405 p
-     - 455 p
+     - 459 p
+     - 430 p
+     - 434 p
    * - tau_slow_dim
      - s
      - 2.14 u
@@ -689,7 +693,7 @@ which the settling is measured, and the sink bias, 100 nA.
      - 2.22 u
    * - tau_slow_bright
      - s
-     - 2.14 u
+     - 2.15 u
      - 2.07 u
      - 2.27 u
 
@@ -711,7 +715,7 @@ reading (10 us after the edge, the datasheet's minimum edge-to-strobe time) and 
 early read, the column averaged over 1.9 to 2.0 us after the edge. A point at which
 either gives no comparator edge is read as a dark frame, as the logic presents it.
 
-.. list-table:: Model agreement, error over the bound (model bench in the signoff run of the clean-clone ``.ci/run`` of b2b0a36)
+.. list-table:: Model agreement, error over the bound (model bench in the signoff run of the clean-clone ``.ci/run`` of 53e6c55)
    :header-rows: 1
 
    * - corner
@@ -721,24 +725,24 @@ either gives no comparator edge is read as a dark frame, as the logic presents i
      - worst point
    * - tt
      - 0.033
-     - 0.242 / 0.152
-     - 0.546 / 0.445
+     - 0.035 / 0.031
+     - 0.364 / 0.349
      - 12 nA, 0.5 V, both reads
    * - ss_cold
      - 0.031
-     - 0.640 / 0.532
-     - 0.696 / 0.597
-     - 12 nA, 0.5 V, both reads
+     - 0.071 / 0.065
+     - 0.157 / 0.149
+     - 12 nA at the reading, 50 nA early, 0.5 V
    * - ff_hot
      - 0.037
-     - 0.252 / 0.309
-     - 0.403 / 0.374
-     - 12 nA, both reads
+     - 0.022 / 0.024
+     - 0.686 / 0.766
+     - 12 nA, early, 2.5 V
 
-The PWM points agree within 0.04 of the bound at every corner. The worst direct
-point is 12 nA, the input nearest the handover: at the reading the channel's column
-carries 0.26 nA more than the model at ss_cold with the column at 0.5 V (12.25
-against 11.99 nA). From 500 nA up both reads agree within 0.04 of the bound.
+The PWM points agree within 0.04 of the bound at every corner, and the direct points
+within 0.08 at the reading. The early read is the hardest at 12 nA, the input nearest
+the handover: at ff_hot with the column at 2.5 V the channel's column carries
+16.69 nA 2 us after the edge against the model's 16.38 nA.
 
 In a chip simulation the model stands in for the channel and channel_logic drives
 it, with the logic's rst_pd on the model's rst and az on az. The logic bench

@@ -245,7 +245,7 @@ The drawn core, the model and the logic
 The drawn core, the model, the logic and the benches were reviewed with simulations
 at corners and column levels that no locked row uses, and the plan's layout section
 was read once more with the repairs. Figures are from the signoff run of the
-clean-clone ``.ci/run`` of b2b0a36 unless another run is named. F1 and F2 concern the
+clean-clone ``.ci/run`` of 53e6c55 unless another run is named. F1 and F2 concern the
 floorplan of a column of channels and are left to that drawing.
 
 .. list-table::
@@ -265,7 +265,7 @@ floorplan of a column of channels and are left to that drawing.
        direct-path bench with the column at 0.5 and at 2.5 V at each corner, and
        interpolated between.
      - row model_agreement, judged at 12 nA to 10 uA with the column at both
-       ends: 0.242 at tt, 0.640 at ss_cold, 0.309 at ff_hot.
+       ends: 0.035 at tt, 0.071 at ss_cold, 0.024 at ff_hot.
    * - E2
      - The planted wiring slip never fires at ff_hot, and the benches stopped with
        an error instead of a value.
@@ -274,7 +274,7 @@ floorplan of a column of channels and are left to that drawing.
        and in the model's testbench, read by value. The fit leaves dark records
        out.
      - fault wiring_slip, model_agreement by value at every corner: 25010 of
-       the bound at tt, 25008 at ss_cold, 25014 at ff_hot (the slipped channel
+       the bound at tt, 25009 at ss_cold, 25014 at ff_hot (the slipped channel
        reads about 0 A for 10 uA with the column at 0.5 V).
    * - E3
      - The model's column time constant was timed from a bench's own input ramp,
@@ -284,7 +284,7 @@ floorplan of a column of channels and are left to that drawing.
        edge: a pulse while x recovers, then a fast tail scaled as 1 / (Ibias +
        Iph) and a slow tail of about 2.1 us. The model bench reads the column
        1.9 to 2 us after the edge as well as at the strobe.
-     - own row model_early: 0.546 at tt, 0.696 at ss_cold, 0.403 at
+     - own row model_early: 0.364 at tt, 0.157 at ss_cold, 0.766 at
        ff_hot. Three attempts are in the design failures (Model's column early
        in the handover's tail).
    * - E4
@@ -304,8 +304,8 @@ floorplan of a column of channels and are left to that drawing.
        bottom plate, with fill blocked. The own rule script rules/hold_shield.drc
        flags a MIM top plate or diffusion on hold without vss TopMetal2 above it.
      - ``make rules`` on every drawn block; fault dropped_hold_shield caught by it
-       (core configuration); own row hold on the shielded extraction: 0.113
-       at tt, 0.172 at ss_cold, 0.484 at ff_hot.
+       (core configuration); own row hold on the shielded extraction: 0.127
+       at tt, 0.004 at ss_cold, 0.654 at ff_hot.
    * - E6
      - Loosely packed cells: devices fill 25 to 61 % of the blocks.
      - medium
@@ -318,11 +318,14 @@ floorplan of a column of channels and are left to that drawing.
        through 0.24 fF between w and hold.
      - medium
      - w walled off from hold by vss metal on every layer it passes (0.025 fF
-       left). The direct bench prints the shift at every corner, and the low end
-       under mismatch also runs at ff_hot with the column at 2.5 V.
-     - direct bench, column_shift_na: 0.188 nA at tt, 0.211 nA at
-       ss_cold, 0.206 nA at ff_hot, against an aim of 0.1 nA (open item
-       column_shift_8n); own row direct_mismatch_hot: 0.783 of the bound worst of 30 samples.
+       left). Most of what remained was a sample that had not settled by the
+       end of a 260-clock az at a column end, so az is now 360 clocks (design
+       failures, Sample not settled at a column end). The direct bench prints
+       the shift at every corner, and the low end under mismatch also runs at
+       ff_hot with the column at 2.5 V.
+     - direct bench, column_shift_na: 0.138 nA at tt, 0.148 nA at
+       ss_cold, 0.170 nA at ff_hot, against an aim of 0.1 nA (open item
+       column_shift_8n); own row direct_mismatch_hot: 0.591 of the bound worst of 30 samples.
    * - E8
      - At az's fall the sample switch opened before the amplifier left
        regulation by gate depth alone (1.4 to 1.9 ns).
@@ -350,7 +353,7 @@ floorplan of a column of channels and are left to that drawing.
      - low
      - The channel bench watches vrst at the reset after every frame and prints
        the largest kick with its frame.
-     - channel bench, vrst_kick_mv: 26.96 mV (after a 3.5 nA frame) at tt, 25.07 mV (after the 10 uA frame) at ss_cold,
+     - channel bench, vrst_kick_mv: 26.96 mV (after the 33 nA frame) at tt, 25.07 mV (after the 10 uA frame) at ss_cold,
        47.75 mV (after a 3.5 nA frame) at ff_hot.
    * - E11
      - A clean-clone CI took 41 minutes on 8 cores.
@@ -358,7 +361,8 @@ floorplan of a column of channels and are left to that drawing.
      - PWM and direct decks stop at the edge or after their read, coarse steps
        before the release, the channel and model decks side by side, the longest
        rows first.
-     - README, CI time: 1337.6 s (22.3 minutes) on 8 cores.
+     - README, CI time: 1486.4 s (24.8 minutes) on 8 cores, 1337.6 s with the
+       260-clock az (clean-clone ``.ci/run`` of b2b0a36).
    * - F3
      - A vss Metal4 screen under the Miller capacitor would load out with about
        78 fF in comparator mode and slow the comparator.

@@ -138,20 +138,22 @@ into 0.5 nA.
      - none
      - Drift of the 8 nA reading from 10 us to 26.2 ms after the release (hold
        bench, shielded extraction, signoff run of the clean-clone ``.ci/run`` of
-       b2b0a36): 0.10 nA at tt, 0.025 nA at ss_cold, 0.68 nA at ff_hot, nearly
+       53e6c55): 0.11 nA at tt, -0.02 nA at ss_cold, 0.67 nA at ff_hot, nearly
        all from a junction the extraction puts on the dummy MSD: it is given
        hold's metal1 area, 12.1 um2, against 0.23 um2 of drawn diffusion on
        hold. With the dummy's drawn area the same decks drift -0.001, -0.029 and
        -0.004 nA (run by hand on the core before the mode switch's pass gate,
-       see the design failures). The hold row is met as extracted (0.484 of the
+       see the design failures). The hold row is met as extracted (0.654 of the
        bound at ff_hot, same run). Open item hold_droop_ff_hot.
    * - sample: settling in az, and z against x between az and read
      - 0.1 nA
      - 0.1 %
      - The hold node is within 0.1 mV (0.05 nA) of its final value 11.70 us
        after the start of az at tt, 11.74 us at ss_cold and 12.03 us at
-       ff_hot, after a 10 uA frame (sample bench at revision b2b0a36), inside
-       the 13 us of the 260-clock az.
+       ff_hot, after a 10 uA frame with the column at 1.5 V, and at most
+       12.56 us with the column at 0.5 or 2.5 V (sample bench at revision
+       b2b0a36). After an idle reset it takes up to 16.3 us (ss_cold, column
+       at 0.5 V). All lie inside the 18 us of the 360-clock az.
    * - settling at the reading (edge to strobe)
      - 0.1 nA
      - 0.3 %
@@ -165,9 +167,9 @@ into 0.5 nA.
    * - total
      - 1.0 nA
      - 5.0 %
-     - worst 0.296 of the bound, at ff_hot with the column at 2.5 V (direct
+     - worst 0.106 of the bound, at ff_hot with the column at 2.5 V (direct
        bench, row direct_reading, signoff run of the clean-clone ``.ci/run`` of
-       b2b0a36)
+       53e6c55)
 
 Noise is kept apart from this static budget. When the sample switch opens, the
 noise on the hold node is frozen for the frame, and the held half's gm turns it
@@ -232,7 +234,7 @@ The own row direct_mismatch reads the direct reading at 8, 20 and 30 nA in 30
 mismatch samples at tt, column at 0.5 and 2.5 V, against the fit made at typical,
 and the own row direct_mismatch_hot the same 30 samples at ff_hot with the column at
 2.5 V, where the low end's column dependence is largest (signoff run of the
-clean-clone ``.ci/run`` of b2b0a36, figures by ``tclsh scripts/bench_post.tcl
+clean-clone ``.ci/run`` of 53e6c55, figures by ``tclsh scripts/bench_post.tcl
 spread`` over its run logs, the same as ``make lowend``):
 
 .. list-table:: direct_mismatch, tt
@@ -246,39 +248,39 @@ spread`` over its run logs, the same as ``make lowend``):
      - samples over the bound (1 nA, and 1.5 nA at 30 nA)
    * - 8 nA
      - 0.5 V
-     - 0.09 nA
+     - 0.07 nA
      - 0.11 nA
-     - 0.33 nA
+     - 0.31 nA
      - 0 of 30
    * - 8 nA
      - 2.5 V
-     - -0.10 nA
+     - -0.07 nA
      - 0.11 nA
-     - -0.32 nA
+     - -0.29 nA
      - 0 of 30
    * - 20 nA
      - 0.5 V
-     - 0.08 nA
+     - 0.06 nA
      - 0.27 nA
-     - 0.69 nA
+     - 0.66 nA
      - 0 of 30
    * - 20 nA
      - 2.5 V
-     - -0.11 nA
+     - -0.08 nA
      - 0.27 nA
-     - -0.65 nA
+     - -0.62 nA
      - 0 of 30
    * - 30 nA
      - 0.5 V
-     - 0.08 nA
+     - 0.05 nA
      - 0.40 nA
-     - 0.98 nA
+     - 0.96 nA
      - 0 of 30
    * - 30 nA
      - 2.5 V
-     - -0.11 nA
+     - -0.09 nA
      - 0.40 nA
-     - -0.92 nA
+     - -0.89 nA
      - 0 of 30
 
 .. list-table:: direct_mismatch_hot, ff_hot
@@ -292,28 +294,29 @@ spread`` over its run logs, the same as ``make lowend``):
      - samples over the bound (1 nA, and 1.5 nA at 30 nA)
    * - 8 nA
      - 2.5 V
-     - -0.29 nA
-     - 0.10 nA
-     - -0.49 nA
+     - -0.10 nA
+     - 0.09 nA
+     - -0.30 nA
      - 0 of 30
    * - 20 nA
      - 2.5 V
-     - -0.31 nA
+     - -0.12 nA
      - 0.24 nA
-     - -0.78 nA
+     - -0.59 nA
      - 0 of 30
    * - 30 nA
      - 2.5 V
-     - -0.32 nA
-     - 0.36 nA
-     - -1.03 nA
+     - -0.13 nA
+     - 0.35 nA
+     - -0.83 nA
      - 0 of 30
 
 Before the sample the same row gave 1.67 nA sigma at 8 nA, and 36 of 60 samples
 missed the bound. The remaining sigma grows with the light, as the gain mismatch
-of M2 and M3 does (1.3 % of Iph). The mean moves by about 0.19 nA between the two
-column levels at tt (0.45 nA before w was shielded from hold): w is left with
+of M2 and M3 does (1.3 % of Iph). The mean moves by about 0.14 nA between the two
+column levels at tt (0.45 nA before w was shielded from hold, and 0.19 nA with the
+260-clock az, in which the sample had not settled at a column end). w is left with
 0.025 fF to hold in the extracted mirror, against 0.5 pF of hold capacitance, and
-the rest lies in the devices between w and hold and in the sink's output
-resistance (design failures, Column dependence left after the w shield; open item
-column_shift_8n). At ff_hot the mean at 2.5 V is 0.2 nA further down than at tt.
+the rest follows sink_mid through the sink's output conductance (design failures,
+Sample not settled at a column end; open item column_shift_8n). At ff_hot the mean
+at 2.5 V is 0.03 to 0.04 nA further down than at tt.

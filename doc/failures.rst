@@ -522,6 +522,10 @@ With a 40 us az both column levels reach the same hold level, and the fall is
 that. The rest follows w after the column switch closes: hold then moves 0.09 mV
 further with the column at 2.5 V, about what w's 0.025 fF gives, and sink_mid moves
 by 30 mV, which the fixed and held halves' output conductance turns into current.
+In the clean-clone ``.ci/run`` of 53e6c55, with the 360-clock az, the fall is 0.138 nA
+at tt, 0.148 nA at ss_cold and 0.170 nA at ff_hot, the worst direct reading 0.106 of
+its bound (0.296 before) and model_agreement 0.071 (0.640 before), and the whole CI
+took 1486.4 s against 1337.6 s.
 
 Two other fixes were run by hand on the same decks at tt and not kept:
 

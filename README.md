@@ -45,7 +45,7 @@ loads on the routing between the leaves. ngspice 45 runs the kit's models as
 installed. Limits are the specification's.
 
 All figures below are from the `signoff run signoff/channel.toml` that `.ci/run`
-(through `make test`) ran from a clean clone of revision b2b0a36. Its spec check
+(through `make test`) ran from a clean clone of revision 53e6c55. Its spec check
 passed all 25 rows and its faults check caught all four planted faults, so the
 run ended SIGNOFF PASS, and the `signoff run signoff/core.toml` after it ended
 SIGNOFF PASS as well, with both of its planted faults caught. The revisions after
@@ -54,9 +54,9 @@ it change the documents only.
 | figure | row | limit | worst | corner | source |
 | --- | --- | --- | --- | --- | --- |
 | PWM reading error, 20 pA to 30 nA | pwm_reading | at most 5 % | 1.48 % (0.82 % at best) | ff_hot | extracted core |
-| direct reading error over its bound, 8 nA to 10 uA, column at 0.5 and 2.5 V | direct_reading | at most 1 | 0.296 | ff_hot, 2.5 V | extracted core |
+| direct reading error over its bound, 8 nA to 10 uA, column at 0.5 and 2.5 V | direct_reading | at most 1 | 0.106 | ff_hot, 2.5 V | extracted core |
 | wrong mode flags | mode_flag | 0 | 0 | all | extracted core with logic |
-| whole channel reading error over its bound | function_typical | at most 1 | 0.045 | tt | extracted core with logic |
+| whole channel reading error over its bound | function_typical | at most 1 | 0.028 | tt | extracted core with logic |
 | whole channel reading error over its bound | function | at most 1 | 0.123 | ss_cold | extracted core with logic |
 | first frames after a 1 us supply ramp (1 nA and 1 uA), error over its bound | startup | at most 1 | 0.280 | ss_cold | extracted core |
 | first frames whose edge is high before rst_pd falls | startup_edge (own) | 0 | 0 | all | extracted core |
@@ -66,14 +66,14 @@ it change the documents only.
 | analog supply power in the dark | dark_power | at most 30 uW | 13.3 uW | tt | extracted core |
 | PWM reading error at 5 pA, 70 C (stretch) | pwm_dim | at most 10 % | 3.85 % | ff_hot | extracted core |
 | count presented by a strobe before any edge | dark_frame (own) | 524287 | 524287 | tt | extracted core with logic |
-| direct reading at 8, 20, 30 nA under mismatch, every sample, column at 0.5 and 2.5 V | direct_mismatch (own) | at most 1 | 0.686 | tt, 0.5 V, sample 28 | extracted core |
-| the same at ff_hot, column at 2.5 V | direct_mismatch_hot (own) | at most 1 | 0.783 | ff_hot, 2.5 V, sample 24 | extracted core |
+| direct reading at 8, 20, 30 nA under mismatch, every sample, column at 0.5 and 2.5 V | direct_mismatch (own) | at most 1 | 0.664 | tt, 0.5 V, sample 28 | extracted core |
+| the same at ff_hot, column at 2.5 V | direct_mismatch_hot (own) | at most 1 | 0.591 | ff_hot, 2.5 V, sample 24 | extracted core |
 | PWM reading at 20 pA, 1 nA, 30 nA under mismatch, every sample | pwm_mismatch (own) | at most 5 % | 3.85 % | tt, sample 7 | extracted core |
 | lowest pd after the edge, 8 nA to 10 uA | pd_undershoot (own) | at least -0.2 V | 0.101 V | ss_cold, 0.5 V | extracted core |
-| direct reading at 8 nA at the end of a 2^19-count frame | hold (own) | at most 1 | 0.484 | ff_hot | extracted core, hold shielded |
+| direct reading at 8 nA at the end of a 2^19-count frame | hold (own) | at most 1 | 0.654 | ff_hot | extracted core, hold shielded |
 | order of the sample's switches at az's fall and rise, smaller margin | sample_order (own) | at least 0 ns | 2.69 ns | ff_hot, az's fall | extracted core |
-| model against transistors at the reading, both modes, column at 0.5 and 2.5 V, over the larger of 2 % of reading and 0.4 nA | model_agreement | at most 1 | 0.640 | ss_cold, direct 12 nA, 0.5 V | model and extracted core |
-| the same at an early read, 1.9 to 2 us after the edge | model_early (own) | at most 1 | 0.696 | ss_cold, direct 12 nA, 0.5 V | model and extracted core |
+| model against transistors at the reading, both modes, column at 0.5 and 2.5 V, over the larger of 2 % of reading and 0.4 nA | model_agreement | at most 1 | 0.071 | ss_cold, direct 12 nA, 0.5 V | model and extracted core |
+| the same at an early read, 1.9 to 2 us after the edge | model_early (own) | at most 1 | 0.766 | ff_hot, direct 12 nA, 2.5 V | model and extracted core |
 | failed checks of the logic bench around the model | logic_bench | 0 | 0 of 219 | all three parameter sets | RTL with the model |
 | logic outputs unknown after reset | logic_reset | 0 | 0 | | RTL in Icarus |
 | worst setup slack, slow and fast corners, 5 % derate, 20 MHz | flow_setup | at least 0 ns | 38.1 ns | | routed logic |
@@ -81,7 +81,7 @@ it change the documents only.
 | routing and antenna violations | flow_violations | 0 | 0 | | routed logic |
 
 The comparator delay on the 30 nA ramp is 35.4 ns at tt, 34.3 ns at ss_cold and
-36.8 ns at ff_hot (pwm bench, same run). In the same run the Miller switch driven
+36.9 ns at ff_hot (pwm bench, same run). In the same run the Miller switch driven
 with the wrong polarity failed mirror_loop_pm (3 of its 12 loop runs found no
 unity-gain crossing), and the counter that wraps instead of saturating failed
 logic_bench (3 failed checks). The charge nor's late input left at 0.5 um
@@ -96,8 +96,9 @@ signoff/core.toml, the dropped substrate tie and the dropped hold shield each fa
 
 The channel bench watches vrst at the reset after each of its seven frames and
 prints the largest kick (vrst_kick_mv) with the photocurrent of the frame before it
-(vrst_kick_after_na). In the same run it gave 26.96 mV at tt and 47.75 mV at ff_hot,
-both after the 3.5 nA frame, and 25.07 mV at ss_cold after the 10 uA frame.
+(vrst_kick_after_na). In the same run it gave 26.96 mV at tt (after the 33 nA frame,
+0.001 mV above the 3.5 nA frames), 47.75 mV at ff_hot after the 3.5 nA frame, and
+25.07 mV at ss_cold after the 10 uA frame.
 
 The rows and items that stand open, with their reasons and best figures, are in
 signoff/pending, which CI prints. The crossing corners are recorded in
@@ -156,7 +157,7 @@ mirror`).
 | mirror | 0 | match | 3154.6 um2 | 193.3 fF |
 
 Figures are from the `signoff run signoff/core.toml` that `.ci/run` ran from a clean
-clone of revision b2b0a36. The configuration
+clone of revision 53e6c55. The configuration
 signoff/core.toml (kind analog) holds the three core blocks and one own row on each
 block alone, simulated on the extracted netlists. No limits file is locked for it,
 so its corners repeat the channel's.
@@ -165,14 +166,14 @@ so its corners repeat the channel's.
 | --- | --- | --- | --- | --- | --- |
 | amp_delay | comparator delay on the 30 nA ramp | at most 40 ns | 37.3 ns | 35.8 ns | 39.2 ns |
 | fvf_drop | vdd - x at 100 nA | 0.2 to 0.6 V | 0.231 V | 0.215 V | 0.255 V |
-| mirror_gain | gain error of the column current at 1 uA into x | -2 to 2 % | -0.019 % | -0.019 % | -0.022 % |
+| mirror_gain | gain error of the column current at 1 uA into x | -2 to 2 % | -0.017 % | -0.017 % | -0.020 % |
 
 The limit of amp_delay comes from the error budget. The mirror_gain bench
 (benches/core_mirror.sp) wires the mirror with the amplifier and the FVF in direct
 mode, without the mode switches, and drives the idle-current sample in the order the
 mode switches give it. The operating point is found with sample high and the column
 open, so hold starts at its held value. Sample falls and connect rises at 0.5 us.
-The az phase starts at 1.5 us and lasts the channel's 260 clocks (benches/timing.spice).
+The az phase starts at 1.5 us and lasts the channel's 360 clocks (benches/timing.spice).
 Charge is high for its first 0.8 us with the column connected, then connect falls
 and sample rises until the end of az, when sample falls and connect rises again. The
 1 uA step into x follows 1 us later, and the column current is averaged from 10 to
@@ -247,7 +248,7 @@ residue is the only offset left.
 
 | timing | minimum | set by |
 | --- | --- | --- |
-| rst width (N_az) | 260 clocks (13 us) | the sample settles within 0.05 nA (0.1 mV on the hold node) 11.70 to 12.03 us into the az phase after a 10 uA frame at tt, ss_cold and ff_hot (sample bench, `signoff sim signoff/channel.toml sample --corner CORNER` at revision b2b0a36, column at 1.5 V) |
+| rst width (N_az) | 360 clocks (18 us) | the sample settles within 0.05 nA (0.1 mV on the hold node) 11.70 to 12.56 us into the az phase after a 10 uA frame at tt, ss_cold and ff_hot with the column at 0.5, 1.5 and 2.5 V (sample bench, `signoff sim signoff/channel.toml sample --corner CORNER --at vcol=LEVEL` at revision b2b0a36), and within 16.3 us after an idle reset (ss_cold, column at 0.5 V; copies of the direct decks with a 40 us az, run by hand with ngspice) |
 | first rst after power-up | 600 clocks (30 us) | the bias and the first sample settle 25.5 to 26.1 us after a 1 us supply ramp (same runs) |
 | edge to strobe, direct reading | 10 us (200 clocks) | the column is within 0.1 nA of its final value 8.6 us after the edge at worst (settling bench, `make budget`, ff_hot) |
 | threshold count | 90 | every channel frame outside 8 to 30 nA counts at least 43 clocks away from it (channel bench, every corner) |
@@ -302,39 +303,44 @@ CPU time of each bench's nominal runs at tt, as `make cputime` takes it
 (`/usr/bin/time` around `signoff sim signoff/channel.toml BENCH --corner tt
 --samples 0`, and around `signoff sim signoff/channel.toml BENCH` for the logic and
 flow, which simulate no corner; signoff's own start included). The sixteen benches
-ran one after another on revision b2b0a36, on an otherwise idle machine of 8 cores.
-One ngspice thread a run. The channel and model commands start their decks side by
-side (three and six ngspice runs), and signoff runs the direct and loop benches'
-column levels side by side, so for them the wall time is shorter than the CPU time.
+ran one after another on revision 53e6c55 with its documents as they now stand, on an
+otherwise idle machine of 8 cores. One ngspice thread a run. The channel and model
+commands start their decks side by side (four and six ngspice runs), and signoff runs
+the direct and loop benches' column levels side by side, so for them the wall time is
+shorter than the CPU time.
 
 | bench | runs at tt | CPU time | wall time |
 | --- | --- | --- | --- |
-| channel | 3 decks side by side (163.9, 140.7 and 136.2 s), logic in d_cosim | 443.8 s | 169.3 s |
-| model | 1 command: three block decks and three channel decks side by side, the model in Icarus | 237.4 s | 58.9 s |
-| direct | 2 (column at 0.5 and 2.5 V, 6 frames each) | 103.9 s | 52.5 s |
-| pwm_spread | 1 (no mismatch; the row runs 30 samples at 20 pA, 1 nA and 30 nA) | 73.1 s | 72.3 s |
-| flow | 1 command, the stock flow on two threads, no corners | 71.1 s | 56.6 s |
-| pwm | 1 (9 inputs, 20 pA to 30 nA) | 69.2 s | 68.7 s |
-| lowend | 1 (the direct deck's own inputs, no mismatch; the rows run 30 samples at 8, 20 and 30 nA, at tt with the column at 0.5 and at 2.5 V and at ff_hot at 2.5 V) | 45.2 s | 44.6 s |
-| startup | 1 | 41.3 s | 41.0 s |
-| hold | 1 | 23.7 s | 23.1 s |
-| sample_order | 1 (two az phases) | 20.1 s | 19.5 s |
-| dark | 1 | 15.6 s | 15.0 s |
-| loop | 4 (30 nA and 10 uA, column at both ends) | 12.3 s | 4.6 s |
-| fvf | 2 (8 nA and 10 uA) | 11.2 s | 6.6 s |
-| logic | 1 command, three parameter sets in Icarus, no corners | 10.0 s | 9.2 s |
-| mirror | 1 (one sample; the row runs 30) | 9.8 s | 9.2 s |
-| pwm_dim | 1 (5 pA, 70 C) | 9.7 s | 9.1 s |
+| channel | 4 decks side by side (147.6, 176.8, 172.4 and 71.6 s), logic in d_cosim | 571.6 s | 196.2 s |
+| model | 1 command: three block decks and three channel decks side by side, the model in Icarus | 269.6 s | 69.7 s |
+| direct | 2 (column at 0.5 and 2.5 V, 6 frames each) | 111.2 s | 56.5 s |
+| flow | 1 command, the stock flow on two threads, no corners | 81.3 s | 66.8 s |
+| pwm_spread | 1 (no mismatch; the row runs 30 samples at 20 pA, 1 nA and 30 nA) | 72.8 s | 72.1 s |
+| pwm | 1 (9 inputs, 20 pA to 30 nA) | 68.7 s | 68.0 s |
+| lowend | 1 (the direct deck's own inputs, no mismatch; the rows run 30 samples at 8, 20 and 30 nA, at tt with the column at 0.5 and at 2.5 V and at ff_hot at 2.5 V) | 42.6 s | 42.0 s |
+| startup | 1 | 38.7 s | 38.2 s |
+| hold | 1 | 23.2 s | 22.9 s |
+| sample_order | 1 (two az phases) | 20.9 s | 20.3 s |
+| dark | 1 | 12.6 s | 11.9 s |
+| logic | 1 command, three parameter sets in Icarus, no corners | 12.1 s | 11.4 s |
+| loop | 4 (30 nA and 10 uA, column at both ends) | 11.4 s | 4.4 s |
+| pwm_dim | 1 (5 pA, 70 C) | 10.7 s | 10.2 s |
+| mirror | 1 (one sample; the row runs 30) | 10.3 s | 9.8 s |
+| fvf | 2 (8 nA and 10 uA) | 8.3 s | 4.8 s |
 
-The longest single ngspice run is the channel bench's first deck: 163.9 s of CPU
-here at tt, and 277.5 s at ss_cold in the clean-clone `.ci/run` of b2b0a36, where it
-shared the machine with the other benches; within the 5 minute bound on one run. The
-model's decks took 30.6 s (comparator path), 13.6 s (direct path) and 37.1 s
-(settling) on the blocks, and 39.8 s (PWM), 56.7 s and 57.1 s (direct, column at 0.5
-and 2.5 V) on the whole channel. The clean-clone `.ci/run` of b2b0a36 took 1337.6 s
-(22.3 minutes) on 8 cores from start to end: the spec check of
-signoff/channel.toml took 975 s, its faults check 265 s (the wiring slip reruns the
-model bench at every corner), and the checks of signoff/core.toml 46 s.
+The longest single ngspice run is a channel deck. Its second deck took 176.8 s of CPU
+here at tt, and the four decks 195.3 s, 243.2 s, 238.8 s and 104.5 s at ss_cold on an
+idle machine (``signoff sim signoff/channel.toml channel --corner ss_cold``), within
+the 5 minute bound on one run. In the clean-clone `.ci/run` of 53e6c55, where the
+decks shared the machine with the other benches, the slowest took 336.8 s of CPU
+(ss_cold, second deck). The model's decks took 30.5 s (comparator path), 14.7 s
+(direct path) and 44.1 s (settling) on the blocks, and 44.8 s (PWM), 65.6 s and
+67.3 s (direct, column at 0.5 and 2.5 V) on the whole channel. The clean-clone
+`.ci/run` of 53e6c55 took 1486.4 s (24.8 minutes) on 8 cores from start to end: the
+spec check of signoff/channel.toml took 1136 s, its faults check 248 s (the wiring
+slip reruns the model bench at every corner), and the checks of signoff/core.toml
+50 s. The 360-clock az costs about 2.5 minutes of it: with the 260-clock az, the
+clean-clone `.ci/run` of b2b0a36 took 1337.6 s.
 
 ## Documents
 
