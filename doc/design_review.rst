@@ -318,8 +318,9 @@ floorplan of a column of channels and are left to that drawing.
        through 0.24 fF between w and hold.
      - medium
      - w walled off from hold by vss metal on every layer it passes (0.025 fF
-       left). Most of what remained was a sample that had not settled by the
-       end of a 260-clock az at a column end, so az is now 360 clocks (design
+       left). A quarter to a third of what remained was a sample that had not
+       settled by the end of a 260-clock az at a column end, so az is now 360
+       clocks (design
        failures, Sample not settled at a column end). The direct bench prints
        the shift at every corner, and the low end under mismatch also runs at
        ff_hot with the column at 2.5 V.

@@ -508,7 +508,7 @@ Sample not settled at a column end
 With an az of 260 clocks (13 us) the 8 nA reading fell by 0.188 nA at tt, 0.211 nA at
 ss_cold and 0.206 nA at ff_hot from a 0.5 V to a 2.5 V column (clean-clone
 ``.ci/run`` of b2b0a36). Copies of the direct decks, run by hand with ngspice with
-probes in the extracted mirror, showed where most of it came from. When the sample
+probes in the extracted mirror, showed where a quarter to a third of it came from. When the sample
 switch closes, w still holds the column's level, and its charge moves hold by about
 -45 mV with the column at 0.5 V and +45 mV at 2.5 V (tt). From below, the held half
 starts with less current, so hold recovers slowly. In the decks, whose az starts
