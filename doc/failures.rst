@@ -355,7 +355,7 @@ the two inverters after the gate. A weak charge input (its PMOS G3A 0.3 um by
 10 um, its NMOS G2C 1 um), which switched the gate only once charge was below 0.60 to
 0.73 V, gave a margin of at least 15.1 ns, but cost the operating point in mismatch
 runs, as the note after next describes, and was not kept. The sample gate is again
-the two-input nor of sample_n and az; the order at az's rise is now made by charge
+the two-input nor of az and connect; the order at az's rise is now made by charge
 itself falling fast, as that note says. The release at az's fall first used the
 same kind of ratio, an NMOS on sample (K1) against a weak PMOS into an inverter
 pair, which that note also replaced.
