@@ -235,6 +235,15 @@ column ADC samples col.
      - 10 us (200 clocks)
      - the column is within 0.1 nA of its final value 8.6 us after the edge at worst
        (settling bench, ``make budget``, ff_hot)
+   * - latest frame strobe
+     - at most 2^19 clocks (26.2 ms) after rst_pd falls
+     - the hold row: the 8 nA reading at a strobe 2^19 clocks after rst_pd falls
+       is within 0.127, 0.004 and 0.654 of its bound at tt, ss_cold and ff_hot
+       with the column at 1.5 V (hold bench, signoff run of the clean-clone
+       ``.ci/run`` of 53e6c55). The direct reading drifts over the frame with the
+       idle current held on hold (error budget, hold droop; open item
+       hold_droop_ff_hot), and no bench strobes later, so a later strobe is
+       outside what the rows cover
    * - threshold
      - 90 counts
      - every channel frame outside 8 to 30 nA counts at least 43 clocks away from it
@@ -342,7 +351,8 @@ logic_reset run on the RTL with the model, and the flow rows on the routed logic
 
 The own rows direct_mismatch, pwm_mismatch and mirror_mismatch are run with 30
 fixed-seed mismatch samples at tt, where the fit was made. pwm_dim is a stretch row
-at 5 pA and 70 C and gates nothing.
+at 5 pA and 70 C and gates nothing. The hold row runs its 8 nA frame with the column
+at 1.5 V only, so its figures are at that column level.
 
 Mismatch
 ~~~~~~~~

@@ -304,7 +304,7 @@ floorplan of a column of channels and are left to that drawing.
        bottom plate, with fill blocked. The own rule script rules/hold_shield.drc
        flags a MIM top plate or diffusion on hold without vss TopMetal2 above it.
      - ``make rules`` on every drawn block; fault dropped_hold_shield caught by it
-       (core configuration); own row hold on the shielded extraction: 0.127
+       (core configuration); own row hold on the shielded extraction, column at 1.5 V: 0.127
        at tt, 0.004 at ss_cold, 0.654 at ff_hot.
    * - E6
      - Loosely packed cells: devices fill 25 to 61 % of the blocks.

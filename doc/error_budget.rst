@@ -137,14 +137,14 @@ into 0.5 nA.
      - 0.05 nA
      - none
      - Drift of the 8 nA reading from 10 us to 26.2 ms after the release (hold
-       bench, shielded extraction, signoff run of the clean-clone ``.ci/run`` of
+       bench, column at 1.5 V, shielded extraction, signoff run of the clean-clone ``.ci/run`` of
        53e6c55): 0.11 nA at tt, -0.02 nA at ss_cold, 0.67 nA at ff_hot, nearly
        all from a junction the extraction puts on the dummy MSD: it is given
        hold's metal1 area, 12.1 um2, against 0.23 um2 of drawn diffusion on
        hold. With the dummy's drawn area the same decks drift -0.001, -0.029 and
        -0.004 nA (run by hand on the core before the mode switch's pass gate,
        see the design failures). The hold row is met as extracted (0.654 of the
-       bound at ff_hot, same run). Open item hold_droop_ff_hot.
+       bound at ff_hot with the column at 1.5 V, same run). Open item hold_droop_ff_hot.
    * - sample: settling in az, and z against x between az and read
      - 0.1 nA
      - 0.1 %

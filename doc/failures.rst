@@ -253,7 +253,7 @@ The item stays in the pending list with its figure.
 Hold drift at ff_hot from the extracted dummy
 ---------------------------------------------
 The hold bench read a drift of 0.70 nA over a 2^19-count frame at ff_hot on the
-extracted core, against the error budget's 0.05 nA share for hold droop. The
+extracted core with the column at 1.5 V, against the error budget's 0.05 nA share for hold droop. The
 cause is in the extraction, not the circuit. The dummy MSD has its source and drain
 both on hold, and signoff's extraction gives such a device's second terminal the
 whole remaining area of its node, so the dummy carries a source junction of
