@@ -242,8 +242,8 @@ column ADC samples col.
        with the column at 1.5 V (hold bench, signoff run of the clean-clone
        ``.ci/run`` of 53e6c55). The direct reading drifts over the frame with the
        idle current held on hold (error budget, hold droop; open item
-       hold_droop_ff_hot), and no bench strobes later, so a later strobe is
-       outside what the rows cover
+       hold_droop_ff_hot), and no bench reads the column at a later strobe, so
+       a later strobe is outside what the rows cover
    * - threshold
      - 90 counts
      - every channel frame outside 8 to 30 nA counts at least 43 clocks away from it

@@ -251,7 +251,7 @@ residue is the only offset left.
 | rst width (N_az) | at least 360 clocks (18 us) | the sample settles within 0.05 nA (0.1 mV on the hold node) 11.70 to 12.56 us into the az phase after a 10 uA frame at tt, ss_cold and ff_hot with the column at 0.5, 1.5 and 2.5 V (sample bench, `signoff sim signoff/channel.toml sample --corner CORNER --at vcol=LEVEL` at revision b2b0a36), and within 16.3 us after an idle reset (ss_cold, column at 0.5 V; copies of the direct decks with a 40 us az, run by hand with ngspice) |
 | first rst after power-up | at least 600 clocks (30 us) | the bias and the first sample settle 25.5 to 26.1 us after a 1 us supply ramp (same runs) |
 | edge to strobe, direct reading | at least 10 us (200 clocks) | the column is within 0.1 nA of its final value 8.6 us after the edge at worst (settling bench, `make budget`, ff_hot) |
-| latest frame strobe | at most 2^19 clocks (26.2 ms) after rst_pd falls | the hold row: the 8 nA reading at a strobe 2^19 clocks after rst_pd falls is within 0.127, 0.004 and 0.654 of its bound at tt, ss_cold and ff_hot with the column at 1.5 V (hold bench, signoff run of the clean-clone `.ci/run` of 53e6c55). The direct reading drifts over the frame with the idle current held on hold (error budget, hold droop; open item hold_droop_ff_hot), and no bench strobes later, so a later strobe is outside what the rows cover |
+| latest frame strobe | at most 2^19 clocks (26.2 ms) after rst_pd falls | the hold row: the 8 nA reading at a strobe 2^19 clocks after rst_pd falls is within 0.127, 0.004 and 0.654 of its bound at tt, ss_cold and ff_hot with the column at 1.5 V (hold bench, signoff run of the clean-clone `.ci/run` of 53e6c55). The direct reading drifts over the frame with the idle current held on hold (error budget, hold droop; open item hold_droop_ff_hot), and no bench reads the column at a later strobe, so a later strobe is outside what the rows cover |
 | threshold count | 90 | every channel frame outside 8 to 30 nA counts at least 43 clocks away from it (channel bench, every corner) |
 
 az and rst_pd are defined from the first clock edge at which rst is sampled high,
