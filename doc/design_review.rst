@@ -265,7 +265,9 @@ floorplan of a column of channels and are left to that drawing.
        direct-path bench with the column at 0.5 and at 2.5 V at each corner, and
        interpolated between.
      - row model_agreement, judged at 12 nA to 10 uA with the column at both
-       ends: 0.035 at tt, 0.071 at ss_cold, 0.024 at ff_hot.
+       ends: 0.035 at tt, 0.071 at ss_cold, 0.037 at ff_hot (PWM at 12 nA;
+       the direct points alone 0.024), signoff run of the clean-clone
+       ``.ci/run`` of 53e6c55.
    * - E2
      - The planted wiring slip never fires at ff_hot, and the benches stopped with
        an error instead of a value.
